@@ -9,28 +9,28 @@ xa_m1_3 na na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xa_m1_4 na na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core A top diode, source tied to its isolated p-well
-xa_m5_1 ga ga na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as m1; no body effect saves 0.1 V at ss and -40 C
-xa_m5_2 ga ga na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m5_3 ga ga na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m5_4 ga ga na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m5_1 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as m1; no body effect saves 0.1 V at ss and -40 C
+xa_m5_2 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m5_3 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m5_4 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core A resistor driver, K = 4 wider than m1
-xa_m2_1 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ K = 4 adds the overdrive share that halves core A's slope
-xa_m2_2 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_3 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_4 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_5 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_6 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_7 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_8 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_9 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_10 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_11 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_12 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_13 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_14 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_15 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_16 kick_a ga ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_1 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ K = 4 adds the overdrive share that halves core A's slope
+xa_m2_2 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_3 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_4 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_5 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_6 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_9 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_10 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_11 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_12 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_13 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_14 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_15 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_16 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_A, high-resistance poly, 2 um wide against the poly width shift
 xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=90 $ eight 90 um segments, 110 kohm for 5 uA at tt
@@ -43,22 +43,22 @@ xa_r7 ra6 ra7 vss sky130_fd_pr__res_high_po w=2 l=90
 xa_r8 ra7 vss vss sky130_fd_pr__res_high_po w=2 l=90
 
 * core A PMOS sources
-xa_p1_1 ga pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion for 0.3 V of V_SD at ss and -40 C
-xa_p1_2 ga pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p1_3 ga pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p1_4 ga pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p2_1 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1, so m2 carries I1 too
-xa_p2_2 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p2_3 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p2_4 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p1_1 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion for 0.3 V of V_SD at ss and -40 C
+xa_p1_2 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p1_3 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p1_4 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p2_1 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1, so m2 carries I1 too
+xa_p2_2 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p2_3 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p2_4 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core A level shift from m2's drain to the mirror gate
-xa_f vdd kick_a pa vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide for gm, puts the gate pole above the loop's crossover
+xa_f vdd da pa vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide for gm, puts the gate pole above the loop's crossover
 xa_s1 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower sink, 4 units of m1 for 5 uA
 xa_s2 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_s3 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_s4 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_cc kick_a vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF dominant pole at m2's drain, twice the mirror gate load
+xa_cc da vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF dominant pole at m2's drain, twice the mirror gate load
 
 * core B bottom diode, copied by the start-up only
 xb_m1_1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A
@@ -67,13 +67,13 @@ xb_m1_3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xb_m1_4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B top diode, source tied to its isolated p-well
-xb_m5_1 gb gb nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as m1
-xb_m5_2 gb gb nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_m5_3 gb gb nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_m5_4 gb gb nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_m5_1 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as m1
+xb_m5_2 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_m5_3 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_m5_4 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B resistor driver, K = 1/8 of m1
-xb_m2 kick_b gb rb vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, so its overdrive cancels m5's and the threshold term dominates
+xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, so its overdrive cancels m5's and the threshold term dominates
 
 * R_B, high-resistance poly with generic poly in series for a larger tc1
 xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=90 $ five 90 um segments, the same material as R_A so the two track
@@ -84,22 +84,22 @@ xb_r5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2 l=90
 xb_r6 rb5 vss sky130_fd_pr__res_generic_po w=2 l=100 $ 2.4 kohm, about 3% of R_B
 
 * core B PMOS sources
-xb_p1_1 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A; M copy is 8 of these
-xb_p1_2 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p1_3 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p1_4 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p2_1 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1
-xb_p2_2 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p2_3 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p2_4 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p1_1 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A; M copy is 8 of these
+xb_p1_2 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p1_3 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p1_4 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p2_1 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1
+xb_p2_2 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p2_3 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p2_4 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B level shift
-xb_f vdd kick_b pb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as core A
+xb_f vdd db pb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as core A
 xb_s1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower sink, 5 uA
 xb_s2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_s3 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_s4 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_cc kick_b vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, pb also carries the M copy's gates
+xb_cc db vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, pb also carries the M copy's gates
 
 * clamps while disabled
 xa_offp pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds the gate at vdd

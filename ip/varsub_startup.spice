@@ -17,11 +17,16 @@ xdn_b dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * hold off while disabled
 xoff s en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injectors into m2's drain of each core
-xkick_a kick_a s vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA at s = vdd, off below 0.2 V
-xkick_b kick_b s vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* invert the kick request
+xreq_p kick_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, drives two small gates
+xreq_n kick_n s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* injectors into the diode stack of each core
+xkick_a kick_a kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA while kicking, lifts both diodes and the follower sink
+xkick_b kick_b kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cw_s s vss 10f
+cw_kick_n kick_n vss 10f
 
 .ends varsub_startup

@@ -1,0 +1,30 @@
+* Varsub enable toggle
+
+.include ip/varsub.spice
+.param vload=1.0
+
+vsup vdd 0 {vdd}
+ven en 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.01u 0 30u 0 30.01u {vdd})
+xdut vdd 0 en iout varsub
+vload iout 0 {vload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* enabled operating point
+op
+let iop = i(vload)
+wrdata enable_op.dat iop
+
+* off at 10 us, on at 30 us
+tran 20n 70u
+meas tran idd_off avg i(vsup) from=25u to=30u
+let idd_off_ua = -idd_off * 1e6
+echo "idd_off_ua = $&idd_off_ua"
+let iout = i(vload)
+wrdata enable.dat iout
+.endc
+
+.end

@@ -1,0 +1,473 @@
+# Bench measurement tests
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from varsub import measure  # noqa: E402
+
+UA = 1e-6
+US = 1e-6
+NS = 1e-9
+
+
+# Helpers
+
+def write_record(path, names, *columns):
+    """Write columns the way ngspice wrdata does with wr_vecnames set."""
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_single(path, value):
+    path.write_text(f" a               i(vout)        \n 1.00000000e+00 {value: .8e} \n")
+    return path
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def run_cli(*args, folder=None, cwd=ROOT):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    return subprocess.run([sys.executable, "-m", "varsub.measure", *map(str, args)],
+                          cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
+
+
+def run_main(capsys, monkeypatch, folder, *args):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main([str(arg) for arg in args])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+# Signals
+
+def exponential_rise(t0, tau, final, end, step):
+    time = np.arange(round(end / step) + 1) * step
+    iout = np.where(time >= t0, final * (1 - np.exp(-(time - t0) / tau)), 0.0)
+    return time, iout
+
+
+def supply_step_record(first_tau, second_tau):
+    step = 10 * NS
+    time = np.arange(round(110 * US / step) + 1) * step
+    first, second = 10 * US, 60 * US
+    iout = np.full_like(time, 10 * UA)
+
+    # Kick up at the first edge, then down to a new level at the second
+    after_first = (time >= first) & (time < second)
+    iout[after_first] += 1 * UA * np.exp(-(time[after_first] - first) / first_tau)
+    after_second = time >= second
+    iout[after_second] = 10.5 * UA - 1.05 * UA * np.exp(-(time[after_second] - second) / second_tau)
+    return time, iout, (first, second)
+
+
+def bank_record(rise, fall, step=20e-12, start=0.0):
+    """Quiet output, then a rail ringing at 250 MHz with a bump and a dip in iout."""
+    time = start + np.arange(round(300 * NS / step) + 1) * step
+    local = time - start
+    quiet_end = start + 100 * NS
+
+    def pulse(center, width):
+        return np.exp(-0.5 * ((local - center) / width) ** 2)
+
+    # Ramp the quiet current about its 10 uA mean
+    quiet = time < quiet_end
+    iout = np.full_like(time, 10 * UA)
+    iout[quiet] = np.linspace(9.9 * UA, 10.1 * UA, quiet.sum())
+    vrail = np.full_like(time, 1.8)
+
+    # Add an early disturbance that the window must leave out
+    active = ~quiet
+    iout[active] += 2 * UA * pulse(150 * NS, 2 * NS)[active]
+    vrail[active] = 1.74 + 0.05 * np.sin(2 * np.pi * 250e6 * (local[active] - 100 * NS))
+    vrail[active] -= 0.2 * pulse(150 * NS, 5 * NS)[active]
+
+    # Place the bump and the dip inside the window
+    iout[active] += rise * pulse(230 * NS, 2 * NS)[active] - fall * pulse(270 * NS, 2 * NS)[active]
+    return time, vrail, iout, quiet_end
+
+
+def damped_gate(time, t0, settled, amplitude, tau, omega):
+    elapsed = np.maximum(time - t0, 0.0)
+    return settled + amplitude * np.exp(-elapsed / tau) * np.cos(omega * elapsed)
+
+
+def damped_overshoot_pct(tau, omega):
+    """Overshoot of A exp(-t/tau) cos(w t) from its first opposite extremum."""
+    phase = math.pi - math.atan(1 / (omega * tau))
+    return math.exp(-phase / (omega * tau)) * math.cos(math.pi - phase) * 100
+
+
+def dc_sweeps():
+    up_vdd = np.linspace(0.0, 2.0, 201)
+    down_vdd = up_vdd[::-1].copy()
+    up_iout = np.where(up_vdd >= 1.3, 10.0 * UA + 1 * UA * (up_vdd - 1.8), 0.0)
+    down_iout = np.where(down_vdd >= 0.9, 10.02 * UA + 1 * UA * (down_vdd - 1.8), 0.0)
+    return up_vdd, up_iout, down_vdd, down_iout
+
+
+# Temperature and supply
+
+def test_tc_box_method_known_answer():
+    temp = np.linspace(-40, 85, 11)
+    iout = 10 * UA + 0.1 * UA * ((temp - 22.5) / 62.5) ** 3
+    figures = measure.temperature_figures(temp, iout)
+
+    # 0.2 uA over 10 uA and 125 C
+    assert figures["tc_ppm"] == pytest.approx(160.0, rel=1e-9)
+    assert figures["iref_min_ua"] == pytest.approx(9.9, rel=1e-9)
+    assert figures["iref_max_ua"] == pytest.approx(10.1, rel=1e-9)
+    assert figures["iref_mean_ua"] == pytest.approx(10.0, rel=1e-9)
+
+    # Check a falling sweep gives the same figure
+    falling = measure.temperature_figures(temp[::-1], iout[::-1])
+    assert falling["tc_ppm"] == pytest.approx(160.0, rel=1e-9)
+
+
+def test_line_regulation_known_answer():
+    vdd = np.linspace(1.62, 1.98, 37)
+    iout = 10 * UA * (1 + 0.01 * (vdd - 1.8))
+    figures = measure.line_figures(vdd, iout)
+    assert figures["regulation_pct_per_v"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["iref_min_ua"] == pytest.approx(9.982, rel=1e-6)
+    assert figures["iref_max_ua"] == pytest.approx(10.018, rel=1e-6)
+
+
+def test_tc_cli_reads_record_in_signoff_dir(tmp_path):
+    temp = np.linspace(-40, 85, 126)
+    iout = 10 * UA + 0.1 * UA * ((temp - 22.5) / 62.5) ** 3
+    write_record(tmp_path / "tc.dat", ["temp-sweep", "i(vload)"], temp, iout)
+    result = run_cli("tc", "tc.dat", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["tc_ppm"] == pytest.approx(160.0, rel=1e-6)
+    assert figures["iref_mean_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert set(figures) == {"tc_ppm", "iref_min_ua", "iref_max_ua", "iref_mean_ua"}
+
+
+def test_line_cli_reads_record_in_current_folder(tmp_path):
+    vdd = np.linspace(1.62, 1.98, 37)
+    iout = 10 * UA * (1 + 0.01 * (vdd - 1.8))
+    write_record(tmp_path / "line.dat", ["v-sweep", "i(vload)"], vdd, iout)
+    result = run_cli("line", "line.dat", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["regulation_pct_per_v"] == pytest.approx(1.0, rel=1e-6)
+
+
+# Start-up settling
+
+def test_settle_exponential_known_answer():
+    time, iout = exponential_rise(t0=10 * US, tau=2 * US, final=10 * UA, end=50 * US, step=1 * NS)
+    figures = measure.startup_figures(time, iout, 10 * US, 10 * UA, 0.01)
+
+    # 1% of the final value is reached after tau ln(100)
+    assert figures["settle_us"] == pytest.approx(2 * math.log(100), abs=2e-3)
+    assert figures["iref_final_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_settle_counts_only_after_t0():
+    time, iout = exponential_rise(t0=10 * US, tau=2 * US, final=10 * UA, end=50 * US, step=1 * NS)
+    late = measure.startup_figures(time, iout, 15 * US, 10 * UA, 0.01)
+    assert late["settle_us"] == pytest.approx(2 * math.log(100) - 5, abs=2e-3)
+    settled = measure.startup_figures(time, iout, 30 * US, 10 * UA, 0.01)
+    assert settled["settle_us"] == 0.0
+
+
+def test_settle_cli_with_reference_file_and_prefix(tmp_path, capsys, monkeypatch):
+    time, iout = exponential_rise(t0=10 * US, tau=2 * US, final=10 * UA, end=50 * US, step=10 * NS)
+    write_record(tmp_path / "ramp.dat", ["time", "i(vload)"], time, iout)
+    write_single(tmp_path / "op.dat", 10.05 * UA)
+
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "settle", "ramp.dat", "--t0", 10 * US,
+                                "--reference", "op.dat", "--prefix", "fast_")
+    assert status == 0, err
+    assert "1.005e-05 A read from op.dat" in out
+    figures = figures_of(out)
+    assert figures["fast_settle_us"] == pytest.approx(2 * math.log(100), abs=0.02)
+    assert figures["iref_op_ua"] == pytest.approx(10.05, rel=1e-6)
+    assert "settle_us" not in figures
+
+
+def test_settle_flat_zero_record_prints_no_settle(tmp_path):
+    time = np.linspace(0, 50 * US, 501)
+    write_record(tmp_path / "dead.dat", ["time", "i(vload)"], time, np.zeros_like(time))
+    result = run_cli("settle", "dead.dat", "--t0", 10 * US, "--reference", 10.12 * UA, folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "settle_us" not in figures_of(result.stdout)
+    assert "no settle_us: final 0.00 uA is 100.0% from the operating point 10.12 uA" in result.stdout
+    assert figures_of(result.stdout) == {"iref_op_ua": pytest.approx(10.12)}
+
+
+def test_settle_final_off_operating_point_prints_no_settle(tmp_path, capsys, monkeypatch):
+    time, iout = exponential_rise(t0=10 * US, tau=2 * US, final=10 * UA, end=50 * US, step=10 * NS)
+    write_record(tmp_path / "ramp.dat", ["time", "i(vload)"], time, iout)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "settle", "ramp.dat", "--t0", 10 * US,
+                                "--reference", 10.12 * UA)
+    assert status == 0, err
+    assert "no settle_us: final 10.00 uA is 1.2% from the operating point 10.12 uA" in out
+    assert "settle_us" not in figures_of(out)
+
+
+# Supply step recovery
+
+@pytest.mark.parametrize("first_tau, second_tau", [(2 * US, 3 * US), (3 * US, 2 * US)],
+                         ids=["second_edge_slower", "first_edge_slower"])
+def test_recover_reports_each_edge_and_the_later(first_tau, second_tau):
+    time, iout, edges = supply_step_record(first_tau, second_tau)
+    figures = measure.recover_figures(time, iout, edges, 0.01)
+
+    # A 10% kick decays to 1% after tau ln(10)
+    first = first_tau / US * math.log(10)
+    second = second_tau / US * math.log(10)
+    assert figures["recover_first_us"] == pytest.approx(first, abs=0.011)
+    assert figures["recover_second_us"] == pytest.approx(second, abs=0.011)
+    assert figures["recover_us"] == pytest.approx(max(first, second), abs=0.011)
+
+
+def test_recover_cli(tmp_path, capsys, monkeypatch):
+    time, iout, edges = supply_step_record(2 * US, 3 * US)
+    write_record(tmp_path / "step.dat", ["time", "i(vload)"], time, iout)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "recover", "step.dat", "--edges", *edges)
+    assert status == 0, err
+    figures = figures_of(out)
+    assert figures["recover_us"] == pytest.approx(3 * math.log(10), abs=0.011)
+    assert figures["recover_first_us"] == pytest.approx(2 * math.log(10), abs=0.011)
+
+
+# Digital aggressor
+
+@pytest.mark.parametrize("rise, fall", [(0.3 * UA, 0.45 * UA), (0.45 * UA, 0.3 * UA)],
+                         ids=["dip_larger", "bump_larger"])
+def test_aggressor_known_answer(rise, fall):
+    time, vrail, iout, quiet_end = bank_record(rise, fall)
+
+    # Keep the window edge between samples so the count is exact
+    figures = measure.aggressor_figures(time, vrail, iout, quiet_end, 100.01 * NS, 20e-12)
+    assert figures["iref_quiet_ua"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["deviation_pct"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["rail_slew_v_per_ns"] == pytest.approx(0.05 * 2 * math.pi * 250e6 * NS, rel=1e-3)
+    assert figures["window_points"] == 5001
+
+
+def test_aggressor_rejects_coarse_window():
+    time, vrail, iout, quiet_end = bank_record(0.3 * UA, 0.45 * UA, step=40e-12)
+    with pytest.raises(measure.MeasureError, match="longer than the maximum"):
+        measure.aggressor_figures(time, vrail, iout, quiet_end, 100.01 * NS, 20e-12)
+
+
+def test_aggressor_cli_accepts_rounded_20ps_steps(tmp_path, capsys, monkeypatch):
+    time, vrail, iout, quiet_end = bank_record(0.45 * UA, 0.3 * UA, start=3 * US)
+    write_record(tmp_path / "bank.dat", ["time", "v(vdd)", "i(vload)"], time, vrail, iout)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "aggressor", "bank.dat",
+                                "--quiet-end", quiet_end, "--window", 100.01 * NS)
+    assert status == 0, err
+    figures = figures_of(out)
+    assert figures["deviation_pct"] == pytest.approx(4.5, rel=1e-5)
+    assert figures["ripple_mv"] == pytest.approx(100.0, rel=1e-5)
+    assert figures["window_points"] == 5001
+
+
+# Loop stability
+
+@pytest.mark.parametrize("amplitude_a, tau_a, amplitude_b, tau_b", [
+    (5e-3, 0.5 * US, -5e-3, 0.25 * US),
+    (-5e-3, 0.25 * US, 5e-3, 0.5 * US),
+], ids=["core_a_worse", "core_b_worse"])
+def test_overshoot_damped_cosine(amplitude_a, tau_a, amplitude_b, tau_b):
+    t0 = 1 * US
+    omega = 2 * np.pi / (1 * US)
+    time = np.linspace(0, 20 * US, 20001)
+    va = damped_gate(time, t0, 0.9, amplitude_a, tau_a, omega)
+    vb = damped_gate(time, t0, 1.1, amplitude_b, tau_b, omega)
+
+    expected_a = damped_overshoot_pct(tau_a, omega)
+    expected_b = damped_overshoot_pct(tau_b, omega)
+    assert measure.overshoot_pct(time, va, t0) == pytest.approx(expected_a, rel=1e-4)
+    assert measure.overshoot_pct(time, vb, t0) == pytest.approx(expected_b, rel=1e-4)
+
+
+def test_overshoot_cli_prints_the_larger(tmp_path, capsys, monkeypatch):
+    t0 = 1 * US
+    omega = 2 * np.pi / (1 * US)
+    time = np.linspace(0, 20 * US, 4001)
+    va = damped_gate(time, t0, 0.9, 5e-3, 0.25 * US, omega)
+    vb = damped_gate(time, t0, 1.1, -5e-3, 0.5 * US, omega)
+    write_record(tmp_path / "loop.dat", ["time", "v(xdut.pa)", "v(xdut.pb)"], time, va, vb)
+
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "overshoot", "loop.dat", "--t0", t0)
+    assert status == 0, err
+    figures = figures_of(out)
+    assert figures["overshoot_a_pct"] == pytest.approx(damped_overshoot_pct(0.25 * US, omega), rel=1e-3)
+    assert figures["overshoot_b_pct"] == pytest.approx(damped_overshoot_pct(0.5 * US, omega), rel=1e-3)
+    assert figures["overshoot_pct"] == figures["overshoot_b_pct"]
+
+
+def test_overshoot_analytic_values():
+    # Check the closed form against two hand-computed points
+    omega = 2 * np.pi / (1 * US)
+    assert damped_overshoot_pct(0.5 * US, omega) == pytest.approx(38.67, abs=0.01)
+    assert damped_overshoot_pct(0.25 * US, omega) == pytest.approx(16.38, abs=0.01)
+
+
+# DC start-up
+
+def test_startup_dc_known_answer():
+    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
+    up = measure.sweep_current(up_vdd, up_iout, 1.805)
+    down = measure.sweep_current(down_vdd, down_iout, 1.805)
+    figures = measure.startup_dc_figures(up, down)
+    assert figures["iref_up_ua"] == pytest.approx(10.005, rel=1e-9)
+    assert figures["iref_down_ua"] == pytest.approx(10.025, rel=1e-9)
+    assert figures["mismatch_pct"] == pytest.approx(0.02 / 10.025 * 100, rel=1e-6)
+
+
+def test_startup_dc_cli(tmp_path, capsys, monkeypatch):
+    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
+    write_record(tmp_path / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
+    write_record(tmp_path / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "--vdd", 1.805)
+    assert status == 0, err
+    figures = figures_of(out)
+    assert figures["iref_up_ua"] == pytest.approx(10.005, rel=1e-6)
+    assert figures["mismatch_pct"] == pytest.approx(0.02 / 10.025 * 100, rel=1e-5)
+
+
+# Bad records through the command line
+
+GOOD_HEADER = " temp-sweep      i(vload)\n"
+GOOD_ROWS = "-4.0e+01 1.0e-05\n 2.25e+01 1.01e-05\n 8.5e+01 1.02e-05\n"
+
+BAD_INPUTS = [
+    ("missing_file", {}, ["tc", "absent.dat"], "absent.dat: no such file"),
+    ("empty_file", {"tc.dat": ""}, ["tc", "tc.dat"], "tc.dat: file is empty"),
+    ("blank_lines_only", {"tc.dat": "\n  \n\n"}, ["tc", "tc.dat"], "tc.dat: file is empty"),
+    ("garbled_line", {"tc.dat": GOOD_HEADER + GOOD_ROWS + " 9.0e+01 1.0e-0x5\n"}, ["tc", "tc.dat"],
+     "tc.dat: line 5 is not all numbers"),
+    ("nan_value", {"tc.dat": GOOD_HEADER + GOOD_ROWS + " 9.0e+01 nan\n"}, ["tc", "tc.dat"],
+     "tc.dat: line 5 holds NaN or inf"),
+    ("inf_value", {"tc.dat": GOOD_HEADER + " 1.0e+02 -inf\n" + GOOD_ROWS}, ["tc", "tc.dat"],
+     "tc.dat: line 2 holds NaN or inf"),
+    ("two_points", {"tc.dat": GOOD_HEADER + " 1.0 1.0e-05\n 2.0 1.0e-05\n"}, ["tc", "tc.dat"],
+     "tc.dat: 2 points, at least 3"),
+    ("header_only", {"tc.dat": GOOD_HEADER}, ["tc", "tc.dat"], "tc.dat: 0 points"),
+    ("no_header", {"tc.dat": GOOD_ROWS}, ["tc", "tc.dat"], "tc.dat: line 1 is data, not a header"),
+    ("extra_column", {"tc.dat": " temp-sweep v(x) i(vload)\n 1 2 3\n"}, ["tc", "tc.dat"],
+     "tc.dat: header has 3 columns"),
+    ("short_row", {"tc.dat": GOOD_HEADER + GOOD_ROWS + " 9.0e+01\n"}, ["tc", "tc.dat"],
+     "tc.dat: line 5 has 1 columns"),
+    ("scale_turns_back", {"tc.dat": GOOD_HEADER + GOOD_ROWS + " 2.0e+01 1.0e-05\n"}, ["tc", "tc.dat"],
+     "tc.dat: scale temp-sweep must be rising"),
+    ("time_repeats", {"tr.dat": " time i(vload)\n 0 1e-5\n 1e-6 1e-5\n 1e-6 1e-5\n 2e-6 1e-5\n"},
+     ["settle", "tr.dat", "--t0", "0", "--reference", "1e-5"], "tr.dat: scale time must be rising"),
+    ("zero_reference_file", {"tr.dat": " time i(vload)\n 0 1e-5\n 1e-6 1e-5\n 2e-6 1e-5\n",
+                             "op.dat": " a i(vload)\n 1.0 0.0\n"},
+     ["settle", "tr.dat", "--t0", "0", "--reference", "op.dat"], "op.dat: reference current 0 A is not positive"),
+    ("missing_reference_file", {"tr.dat": " time i(vload)\n 0 1e-5\n 1e-6 1e-5\n 2e-6 1e-5\n"},
+     ["settle", "tr.dat", "--t0", "0", "--reference", "op.dat"], "op.dat: no such file"),
+    ("reference_without_value", {"tr.dat": " time i(vload)\n 0 1e-5\n 1e-6 1e-5\n 2e-6 1e-5\n",
+                                 "op.dat": " a i(vload)\n"},
+     ["settle", "tr.dat", "--t0", "0", "--reference", "op.dat"], "op.dat: last line 1 does not end in a number"),
+    ("negative_reference", {"tr.dat": " time i(vload)\n 0 1e-5\n 1e-6 1e-5\n 2e-6 1e-5\n"},
+     ["settle", "tr.dat", "--t0", "0", "--reference=-1e-5"], "reference current -1e-5 A is not a positive number"),
+]
+
+
+@pytest.mark.parametrize("files, args, message", [case[1:] for case in BAD_INPUTS],
+                         ids=[case[0] for case in BAD_INPUTS])
+def test_bad_input_exits_2_with_message(tmp_path, files, args, message):
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    result = run_cli(*args, folder=tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+# Records that give no trustworthy figure
+
+def test_dead_temperature_sweep_fails(tmp_path, capsys, monkeypatch):
+    temp = np.linspace(-40, 85, 6)
+    write_record(tmp_path / "tc.dat", ["temp-sweep", "i(vload)"], temp, np.zeros_like(temp))
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "tc", "tc.dat")
+    assert status == 2
+    assert "tc.dat: mean output current 0 A is not positive" in err
+    assert " = " not in out
+
+
+def test_flat_gates_fail_overshoot(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 20 * US, 201)
+    write_record(tmp_path / "loop.dat", ["time", "v(xdut.pa)", "v(xdut.pb)"],
+                 time, np.full_like(time, 0.9), damped_gate(time, 1 * US, 1.1, 5e-3, 0.5 * US, 2e6 * np.pi))
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "overshoot", "loop.dat", "--t0", 1 * US)
+    assert status == 2
+    assert "trace va: first peak" in err and "no step seen" in err
+    assert " = " not in out
+
+
+def test_dead_recovery_fails():
+    time = np.linspace(0, 100 * US, 1001)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.recover_figures(time, np.zeros_like(time), (10 * US, 60 * US), 0.01)
+
+
+def test_aggressor_needs_quiet_points():
+    time, vrail, iout, _ = bank_record(0.3 * UA, 0.45 * UA)
+    with pytest.raises(measure.MeasureError, match="0 points before the quiet end"):
+        measure.aggressor_figures(time, vrail, iout, 0.0, 100 * NS, 20e-12)
+
+
+def test_startup_dc_takes_corner_supply_from_environment(tmp_path, capsys, monkeypatch):
+    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
+    write_record(tmp_path / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
+    write_record(tmp_path / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.805")
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat")
+    assert status == 0, err
+    assert figures_of(out)["iref_down_ua"] == pytest.approx(10.025, rel=1e-6)
+
+    # Fail without a supply to compare at
+    monkeypatch.delenv("SIGNOFF_VDD")
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat")
+    assert status == 2
+    assert "give --vdd or set SIGNOFF_VDD" in err
+
+
+def test_startup_dc_fails_outside_sweep_and_on_swapped_files(tmp_path, capsys, monkeypatch):
+    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
+    write_record(tmp_path / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
+    write_record(tmp_path / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
+
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "--vdd", 2.1)
+    assert status == 2
+    assert "up.dat: supply 2.1 V is outside the sweep" in err
+
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "down.dat", "up.dat", "--vdd", 1.8)
+    assert status == 2
+    assert "down.dat: scale v-sweep must be rising" in err
+    assert " = " not in out

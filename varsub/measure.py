@@ -1,0 +1,477 @@
+# Varsub bench measurements
+
+import argparse
+import contextlib
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS = 3
+NO_STEP_V = 1e-9
+SWEEP_END_V = 1e-6
+
+
+class MeasureError(Exception):
+    """A record or an argument that gives no trustworthy figure."""
+
+
+@contextlib.contextmanager
+def naming(subject):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{subject}: {error}") from None
+
+
+# Records
+
+def resolve(name):
+    path = Path(name)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not path.is_absolute():
+        path = Path(folder) / path
+    return path
+
+
+def read_lines(path):
+    if not path.is_file():
+        raise MeasureError("no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot be read as text ({error})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError("file is empty")
+    return lines
+
+
+def is_numbers(fields):
+    try:
+        [float(field) for field in fields]
+    except ValueError:
+        return False
+    return True
+
+
+def parse_numbers(number, fields):
+    shown = " ".join(fields)[:80]
+    if not is_numbers(fields):
+        raise MeasureError(f"line {number} is not all numbers: {shown}")
+    values = [float(field) for field in fields]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"line {number} holds NaN or inf: {shown}")
+    return values
+
+
+def check_scale(label, scale, rule):
+    steps = np.diff(scale)
+    if rule == "monotonic":
+        rule = "rising" if steps[0] > 0 else "falling"
+    bad = np.flatnonzero(steps <= 0 if rule == "rising" else steps >= 0)
+    if bad.size:
+        index = bad[0]
+        raise MeasureError(f"scale {label} must be {rule} at every point, "
+                           f"but goes from {scale[index]:g} to {scale[index + 1]:g} at point {index + 2}")
+
+
+def read_table(name, labels, rule):
+    """Columns of a wrdata record, scale first, in the order of labels."""
+    lines = read_lines(resolve(name))
+
+    # Check the header
+    number, header = lines[0]
+    if is_numbers(header):
+        raise MeasureError(f"line {number} is data, not a header of vector names (set wr_vecnames)")
+    if len(header) != len(labels):
+        raise MeasureError(f"header has {len(header)} columns ({' '.join(header)}), "
+                           f"expected {len(labels)} ({', '.join(labels)})")
+
+    # Parse the points
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(labels):
+            raise MeasureError(f"line {number} has {len(fields)} columns, expected {len(labels)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"line {number} is not all numbers: {' '.join(fields)[:80]}") from None
+    if len(rows) < MIN_POINTS:
+        raise MeasureError(f"{len(rows)} points, at least {MIN_POINTS} are needed")
+    table = np.array(rows, dtype=float)
+
+    # Reject NaN and inf
+    bad = np.flatnonzero(~np.isfinite(table).all(axis=1))
+    if bad.size:
+        number, fields = lines[1 + bad[0]]
+        raise MeasureError(f"line {number} holds NaN or inf: {' '.join(fields)[:80]}")
+
+    check_scale(header[0], table[:, 0], rule)
+    print(f"read {len(rows)} points of {', '.join(header)} from {name}")
+    return tuple(table.T)
+
+
+def read_reference(text):
+    """Reference current in amperes, given as a number or as a single-value file."""
+    if is_numbers([text]):
+        value = float(text)
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"reference current {text} A is not a positive number")
+        source = "given"
+    else:
+        path = resolve(text)
+        with naming(path):
+            number, fields = read_lines(path)[-1]
+            if not is_numbers(fields[-1:]):
+                raise MeasureError(f"last line {number} does not end in a number: {' '.join(fields)[:80]}")
+            value = parse_numbers(number, fields[-1:])[0]
+            if not value > 0:
+                raise MeasureError(f"reference current {value:g} A is not positive")
+        source = f"read from {text}"
+
+    print(f"reference current {value:.6g} A {source}")
+    return value
+
+
+# Figures
+
+def box_slope(scale, iout):
+    """Relative spread of iout per unit of scale (box method)."""
+    mean = iout.mean()
+    if not mean > 0:
+        raise MeasureError(f"mean output current {mean:g} A is not positive")
+    span = scale.max() - scale.min()
+    if not span > 0:
+        raise MeasureError("sweep has no span")
+    return (iout.max() - iout.min()) / (mean * span)
+
+
+def temperature_figures(temp, iout):
+    return {
+        "tc_ppm": box_slope(temp, iout) * 1e6,
+        "iref_min_ua": iout.min() * 1e6,
+        "iref_max_ua": iout.max() * 1e6,
+        "iref_mean_ua": iout.mean() * 1e6,
+    }
+
+
+def line_figures(vdd, iout):
+    return {
+        "regulation_pct_per_v": box_slope(vdd, iout) * 100,
+        "iref_min_ua": iout.min() * 1e6,
+        "iref_max_ua": iout.max() * 1e6,
+    }
+
+
+def settle_time(time, iout, start, final, tol):
+    """Seconds from start to the last point outside tol of final, 0 if none."""
+    after = time >= start
+    outside = np.abs(iout[after] - final) > tol * abs(final)
+    if not outside.any():
+        return 0.0
+    return time[after][outside][-1] - start
+
+
+def check_inside(time, moment, what):
+    if not time[0] <= moment < time[-1]:
+        raise MeasureError(f"{what} {moment:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+
+
+def startup_figures(time, iout, t0, reference, tol):
+    """Settling after t0, left out when the final value misses the reference."""
+    check_inside(time, t0, "t0")
+    final = iout[-1]
+    figures = {"iref_final_ua": final * 1e6, "iref_op_ua": reference * 1e6}
+    if abs(final - reference) <= tol * abs(reference):
+        figures["settle_us"] = settle_time(time, iout, t0, final, tol) * 1e6
+    return figures
+
+
+def recover_figures(time, iout, edges, tol):
+    first, second = edges
+    check_inside(time, first, "first edge")
+    check_inside(time, second, "second edge")
+    if not first < second:
+        raise MeasureError(f"edges {first:g} and {second:g} s are not in time order")
+
+    # Settle each edge against its own final value
+    settles = []
+    for start, end in ((first, second), (second, math.inf)):
+        inside = (time >= start) & (time < end)
+        if inside.sum() < MIN_POINTS:
+            raise MeasureError(f"{inside.sum()} points after the edge at {start:g} s, at least {MIN_POINTS} are needed")
+        final = iout[inside][-1]
+        if not final > 0:
+            raise MeasureError(f"final output current {final:g} A after the edge at {start:g} s is not positive")
+        settles.append(settle_time(time[inside], iout[inside], start, final, tol))
+
+    return {
+        "recover_first_us": settles[0] * 1e6,
+        "recover_second_us": settles[1] * 1e6,
+        "recover_us": max(settles) * 1e6,
+    }
+
+
+def aggressor_figures(time, vrail, iout, quiet_end, window, max_step):
+    """Rail ripple and output deviation over the last window seconds."""
+    quiet = time < quiet_end
+    if quiet.sum() < MIN_POINTS:
+        raise MeasureError(f"{quiet.sum()} points before the quiet end {quiet_end:g} s, at least {MIN_POINTS} are needed")
+    quiet_current = iout[quiet].mean()
+    if not quiet_current > 0:
+        raise MeasureError(f"quiet output current {quiet_current:g} A is not positive")
+
+    # Select the window
+    start = time[-1] - window
+    if start < quiet_end:
+        raise MeasureError(f"window from {start:g} s starts before the quiet end {quiet_end:g} s")
+    inside = time >= start
+    if inside.sum() < MIN_POINTS:
+        raise MeasureError(f"{inside.sum()} points in the window, at least {MIN_POINTS} are needed")
+    time, vrail, iout = time[inside], vrail[inside], iout[inside]
+
+    # Check the time step
+    # wrdata rounds times to nine significant digits, so a step of exactly
+    # max_step can read a little longer. Allow that much before failing.
+    steps = np.diff(time)
+    slack = 1e-8 * abs(time[-1])
+    worst = int(np.argmax(steps))
+    if steps[worst] > max_step + slack:
+        raise MeasureError(f"time step {steps[worst]:.4g} s at {time[worst]:.6g} s in the window "
+                           f"is longer than the maximum {max_step:g} s")
+
+    return {
+        "ripple_mv": (vrail.max() - vrail.min()) * 1e3,
+        "deviation_pct": np.abs(iout - quiet_current).max() / quiet_current * 100,
+        "rail_slew_v_per_ns": np.abs(np.diff(vrail) / steps).max() * 1e-9,
+        "iref_quiet_ua": quiet_current * 1e6,
+        "window_points": int(inside.sum()),
+    }
+
+
+def overshoot_pct(time, voltage, t0):
+    """Overshoot past the settled value, as a percentage of the first peak."""
+    check_inside(time, t0, "t0")
+    tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
+    if t0 >= time[tail][0]:
+        raise MeasureError(f"t0 {t0:g} s falls in the last 5% of the record, which sets the settled value")
+    settled = voltage[tail].mean()
+
+    # Find the first peak
+    error = voltage[time >= t0] - settled
+    peak_index = int(np.argmax(np.abs(error)))
+    peak = error[peak_index]
+    if abs(peak) < NO_STEP_V:
+        raise MeasureError(f"first peak {abs(peak):.3g} V is below {NO_STEP_V:g} V, no step seen")
+
+    # Take the largest swing to the other side
+    swing = max((-np.sign(peak) * error[peak_index + 1:]).max(initial=0.0), 0.0)
+    return swing / abs(peak) * 100
+
+
+def sweep_current(vdd, iout, at):
+    """Current of a DC supply sweep at the supply at, interpolated."""
+    # Accept a supply a microvolt past the sweep's end, because wrdata
+    # rounds the last sweep value. np.interp then takes the end point.
+    if not vdd.min() - SWEEP_END_V <= at <= vdd.max() + SWEEP_END_V:
+        raise MeasureError(f"supply {at:g} V is outside the sweep ({vdd.min():g} to {vdd.max():g} V)")
+    order = np.argsort(vdd)
+    return float(np.interp(at, vdd[order], iout[order]))
+
+
+def startup_dc_figures(up, down):
+    if not down > 0:
+        raise MeasureError(f"down-sweep current {down:g} A is not positive")
+    return {
+        "iref_up_ua": up * 1e6,
+        "iref_down_ua": down * 1e6,
+        "mismatch_pct": abs(up - down) / abs(down) * 100,
+    }
+
+
+# Command line
+
+def plain(value):
+    if isinstance(value, int):
+        return str(value)
+    return np.format_float_positional(value, precision=7, unique=False, fractional=False, trim="-")
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {plain(value)}")
+
+
+def run_tc(args):
+    with naming(resolve(args.file)):
+        temp, iout = read_table(args.file, ("temp", "iout"), "monotonic")
+        report(temperature_figures(temp, iout))
+
+
+def run_line(args):
+    with naming(resolve(args.file)):
+        vdd, iout = read_table(args.file, ("vdd", "iout"), "monotonic")
+        report(line_figures(vdd, iout))
+
+
+def run_settle(args):
+    reference = read_reference(args.reference)
+    with naming(resolve(args.file)):
+        time, iout = read_table(args.file, ("time", "iout"), "rising")
+        figures = startup_figures(time, iout, args.t0, reference, args.tol)
+
+    # Leave out a dead output's final current, because every printed
+    # figure must be positive. The note below still gives it.
+    name = f"{args.prefix}settle_us"
+    final, operating = figures["iref_final_ua"], figures["iref_op_ua"]
+    printed = {}
+    if "settle_us" in figures:
+        printed[name] = figures["settle_us"]
+    else:
+        miss = abs(final - operating) / operating * 100
+        print(f"no {name}: final {final:.2f} uA is {miss:.1f}% from the operating point {operating:.2f} uA")
+    if final > 0:
+        printed["iref_final_ua"] = final
+    printed["iref_op_ua"] = operating
+    report(printed)
+
+
+def run_recover(args):
+    with naming(resolve(args.file)):
+        time, iout = read_table(args.file, ("time", "iout"), "rising")
+        report(recover_figures(time, iout, args.edges, args.tol))
+
+
+def run_aggressor(args):
+    with naming(resolve(args.file)):
+        time, vrail, iout = read_table(args.file, ("time", "vrail", "iout"), "rising")
+        report(aggressor_figures(time, vrail, iout, args.quiet_end, args.window, args.max_step))
+
+
+def run_overshoot(args):
+    path = resolve(args.file)
+    with naming(path):
+        time, va, vb = read_table(args.file, ("time", "va", "vb"), "rising")
+    figures = {}
+    for label, voltage in (("a", va), ("b", vb)):
+        with naming(f"{path}, trace v{label}"):
+            figures[f"overshoot_{label}_pct"] = overshoot_pct(time, voltage, args.t0)
+    figures["overshoot_pct"] = max(figures.values())
+    report(figures)
+
+
+def corner_supply(given):
+    if given is not None:
+        return given
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("no supply to compare at, give --vdd or set SIGNOFF_VDD")
+    if not is_numbers([text]) or not math.isfinite(float(text)):
+        raise MeasureError(f"SIGNOFF_VDD {text!r} is not a number")
+    print(f"comparing at the corner supply {float(text):g} V from SIGNOFF_VDD")
+    return float(text)
+
+
+def run_startup_dc(args):
+    supply = corner_supply(args.vdd)
+    currents = []
+    for name, rule in ((args.upfile, "rising"), (args.downfile, "falling")):
+        with naming(resolve(name)):
+            vdd, iout = read_table(name, ("vdd", "iout"), rule)
+            currents.append(sweep_current(vdd, iout, supply))
+    with naming(resolve(args.downfile)):
+        report(startup_dc_figures(*currents))
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
+def positive(text):
+    value = number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not positive")
+    return value
+
+
+def fraction(text):
+    value = number(text)
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not between 0 and 1")
+    return value
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m varsub.measure",
+        description="Measure a Varsub bench record and print its figures as 'name = number'. "
+                    "Relative file names are taken in $SIGNOFF_DIR when it is set.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tc = commands.add_parser("tc", help="temperature coefficient, box method (columns temp, iout)")
+    tc.add_argument("file")
+    tc.set_defaults(run=run_tc)
+
+    line = commands.add_parser("line", help="line regulation, box method (columns vdd, iout)")
+    line.add_argument("file")
+    line.set_defaults(run=run_line)
+
+    settle = commands.add_parser("settle", help="settling after t0 (columns time, iout)")
+    settle.add_argument("file")
+    settle.add_argument("--t0", type=number, required=True, help="start of settling, s")
+    settle.add_argument("--reference", required=True,
+                        help="operating-point current, a number in A or a single-value file")
+    settle.add_argument("--tol", type=fraction, default=0.01)
+    settle.add_argument("--prefix", default="", help="prefix of the settle_us figure")
+    settle.set_defaults(run=run_settle)
+
+    recover = commands.add_parser("recover", help="recovery after two supply edges (columns time, iout)")
+    recover.add_argument("file")
+    recover.add_argument("--edges", type=number, nargs=2, required=True, metavar=("T1", "T2"))
+    recover.add_argument("--tol", type=fraction, default=0.01)
+    recover.set_defaults(run=run_recover)
+
+    aggressor = commands.add_parser("aggressor", help="rail ripple and output deviation (columns time, vrail, iout)")
+    aggressor.add_argument("file")
+    aggressor.add_argument("--quiet-end", type=number, required=True, help="end of the quiet period, s")
+    aggressor.add_argument("--window", type=positive, required=True, help="length of the final window, s")
+    aggressor.add_argument("--max-step", type=positive, default=20e-12, help="longest time step in the window, s")
+    aggressor.set_defaults(run=run_aggressor)
+
+    overshoot = commands.add_parser("overshoot", help="overshoot of two mirror gates (columns time, va, vb)")
+    overshoot.add_argument("file")
+    overshoot.add_argument("--t0", type=number, required=True, help="time of the current step, s")
+    overshoot.set_defaults(run=run_overshoot)
+
+    startup_dc = commands.add_parser("startup_dc", help="up and down supply sweeps (columns vdd, iout)")
+    startup_dc.add_argument("upfile")
+    startup_dc.add_argument("downfile")
+    startup_dc.add_argument("--vdd", type=number, help="supply to compare at, V (default $SIGNOFF_VDD)")
+    startup_dc.set_defaults(run=run_startup_dc)
+
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        sys.stdout.flush()
+        print(f"varsub.measure {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
