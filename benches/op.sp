@@ -38,8 +38,8 @@ echo "idd_op_ua = $&idd_ua"
 * drain voltage of each copy beside its core device
 let vds_m1_a = v(xdut.na)
 let vds_ncopy = v(xdut.xsubtract.ns)
-let vsd_p1_b = v(vdd) - v(xdut.xcores.gb)
-let vsd_p2_b = v(vdd) - v(xdut.kick_b)
+let vsd_p1_b = v(vdd) - v(xdut.kick_b)
+let vsd_p2_b = v(vdd) - v(xdut.xcores.db)
 let vsd_mcopy = v(vdd) - v(xdut.xsubtract.ps)
 echo "vds_m1_a = $&vds_m1_a"
 echo "vds_ncopy = $&vds_ncopy"

@@ -14,8 +14,8 @@ xa_m5_2 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20
 xa_m5_3 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_m5_4 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* core A resistor driver, K = 4 wider than m1
-xa_m2_1 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ K = 4 adds the overdrive share that halves core A's slope
+* core A resistor driver, K = 2 wider than m1
+xa_m2_1 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ K = 2 adds the overdrive share that halves core A's slope
 xa_m2_2 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_m2_3 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_m2_4 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,24 +23,15 @@ xa_m2_5 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xa_m2_6 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_9 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_10 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_11 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_12 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_13 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_14 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_15 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_16 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_A, high-resistance poly, 2 um wide against the poly width shift
-xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=90 $ eight 90 um segments, 110 kohm for 5 uA at tt
+xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=90 $ seven 90 um segments, 103 kohm for 5 uA at tt
 xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=90
 xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=90
 xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=90
 xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=90
 xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r7 ra6 ra7 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r8 ra7 vss vss sky130_fd_pr__res_high_po w=2 l=90
+xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=90
 
 * core A PMOS sources
 xa_p1_1 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion for 0.3 V of V_SD at ss and -40 C
@@ -73,7 +64,7 @@ xb_m5_3 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20
 xb_m5_4 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B resistor driver, K = 1/8 of m1
-xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ narrow, so its overdrive cancels m5's and the threshold term dominates
+xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ narrow, so the threshold term dominates; short, so its drain conductance doubles core B's supply slope against core A's
 
 * R_B, high-resistance poly with generic poly in series for a larger tc1
 xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=90 $ five 90 um segments, the same material as R_A so the two track
@@ -99,7 +90,7 @@ xb_s1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=2
 xb_s2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_s3 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_s4 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_cc db vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, pb also carries the M copy's gates
+xb_cc db vdd sky130_fd_pr__cap_mim_m3_1 w=85 l=85 $ 14 pF, pb also carries the M copy's gates; 7 pF rang at 19% overshoot
 
 * clamps while disabled
 xa_offp pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds the gate at vdd
