@@ -25,13 +25,13 @@ xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_A, high-resistance poly, 2 um wide against the poly width shift
-xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=90 $ seven 90 um segments, 103 kohm for 5 uA at tt
-xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=90
-xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=90
+xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=97 $ seven 97 um segments, 110 kohm; sets Iref midway between the resistor corners
+xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=97
+xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=97
+xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=97
+xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=97
+xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=97
+xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=97
 
 * core A PMOS sources
 xa_p1_1 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion for 0.3 V of V_SD at ss and -40 C
@@ -64,7 +64,7 @@ xb_m5_3 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20
 xb_m5_4 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B resistor driver, K = 1/8 of m1
-xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ narrow, so the threshold term dominates; short, so its drain conductance doubles core B's supply slope against core A's
+xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow, so the threshold term dominates; short, so its drain conductance doubles core B's supply slope against core A's
 
 * R_B, high-resistance poly with generic poly in series for a larger tc1
 xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=90 $ five 90 um segments, the same material as R_A so the two track

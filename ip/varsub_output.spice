@@ -1,0 +1,92 @@
+* Varsub output mirror
+
+.subckt varsub_output vdd vss en en_b na x iout
+
+* Filter the local supply
+xr_s vdd vdd_f vss sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm with C_S puts the pole near 5 MHz, 2 um wide against the poly width shift
+xc_s1 vdd_f vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ four 50x50 plates, 20 pF in all
+xc_s2 vdd_f vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc_s3 vdd_f vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc_s4 vdd_f vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Mirror Iref from x
+xdiode1 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 800 um2 a side holds the mirror sigma to 0.7% at ss_cold, and W/L 200 keeps x up
+xdiode2 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode3 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode4 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode5 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode6 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode7 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode8 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode9 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode10 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode11 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode12 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode13 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode14 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode15 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode16 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode17 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode18 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode19 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode20 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode_cascode1 x cascode diode_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=2.9 as=5.8 pd=20.29 ps=40.58 $ matches the copy cascode
+xdiode_cascode2 x cascode diode_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=2.9 as=5.8 pd=20.29 ps=40.58
+
+* Copy into iout
+xcopy1 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same units as the diode side
+xcopy2 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy3 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy4 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy5 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy6 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy7 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy8 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy9 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy10 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy11 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy12 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy13 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy14 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy15 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy16 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy17 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy18 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy19 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy20 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy_cascode1 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=2.9 as=5.8 pd=20.29 ps=40.58 $ short L for a low V_SG, and one shared drain strip keeps the iout junction to vdd_f under 11 fF
+xcopy_cascode2 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=2.9 as=5.8 pd=20.29 ps=40.58
+
+* Filter the copy gates
+* Tie the R_F bodies to vdd_f (an nwell under the resistor), not vss. With the bodies on
+* vss, out_gate moves twice as far against vdd_f at 1 MHz (0.8 mV per volt of ripple).
+xr_f1 x filter1 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30 $ 4 x 30 um at 0.35 um, about 123 kohm
+xr_f2 filter1 filter2 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xr_f3 filter2 filter3 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xr_f4 filter3 out_gate vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xc_f out_gate vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF plus 2.9 pF of copy gates gives tau_F near 0.68 us at tt
+
+* Bias the cascodes from na
+xbias_top bias_mid cascode vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode half of the self-cascode, sets about 0.18 V across the mirror units at ss_cold
+xbias_cascode bias_drain cascode bias_mid vdd_f sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of the copy cascode at a quarter of its current
+xbias_switch bias_drain en cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sits in the diode drain, so its drop does not reach the cascode bias
+xbias_unit1 cascode na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core units, 2.5 uA of bias
+xbias_unit2 cascode na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc_cascode cascode vdd_f sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, small enough for 2.5 uA to bring the node down before x loses its diode at power-up
+
+* Hold the output off while en is low
+* The gate pull-up sits on the x side of R_F, so its off leakage never reaches out_gate.
+* The cascode gates are pulled to vss rather than to vdd_f. The cascodes then conduct as
+* soon as en rises, and x cannot collapse while the bias charges the cascode node.
+xoff_gate x en vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5 leaks only fA into x at ff_hot
+xoff_cascode cascode en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same length as the gate pull-up
+
+* Add estimated wire loads
+cwire_x x vss 30f
+cwire_gate out_gate vdd_f 20f
+cwire_cascode cascode vdd_f 20f
+cwire_diode diode_drain vdd_f 20f
+cwire_copy copy_drain vdd_f 20f
+cwire_iout iout vss 20f
+
+.ends varsub_output
