@@ -471,3 +471,35 @@ def test_startup_dc_fails_outside_sweep_and_on_swapped_files(tmp_path, capsys, m
     assert status == 2
     assert "down.dat: scale v-sweep must be rising" in err
     assert " = " not in out
+
+
+# Headroom
+
+def test_min_supply_known_answer():
+    vdd = np.linspace(1.7, 1.1, 121)
+    margins = 0.5 * (vdd - 1.3)
+    assert measure.min_supply(vdd, margins) == pytest.approx(1.3, abs=1e-9)
+
+
+def test_min_supply_never_failing_is_none():
+    vdd = np.linspace(1.7, 1.1, 13)
+    assert measure.min_supply(vdd, np.full(13, 0.2)) is None
+
+
+def test_headroom_cli_names_each_branch(tmp_path, capsys, monkeypatch):
+    vdd = np.linspace(1.7, 1.1, 121)
+    write_record(tmp_path / "headroom.dat", ["v-sweep", "a", "b", "c"], vdd, vdd - 1.25, 2 * (vdd - 1.45), np.full(121, 0.3))
+    status, out, _ = run_main(capsys, monkeypatch, tmp_path, "headroom", "headroom.dat", "--names", "a,b,c")
+    assert status == 0
+    figures = figures_of(out)
+    assert figures["min_supply_a_v"] == pytest.approx(1.25, abs=1e-6)
+    assert figures["min_supply_b_v"] == pytest.approx(1.45, abs=1e-6)
+    assert "min_supply_c_v" not in figures
+
+
+def test_headroom_fails_when_a_margin_starts_negative(tmp_path):
+    vdd = np.linspace(1.7, 1.1, 13)
+    write_record(tmp_path / "headroom.dat", ["v-sweep", "a"], vdd, vdd - 1.8)
+    result = run_cli("headroom", "headroom.dat", "--names", "a", folder=tmp_path)
+    assert result.returncode == 2
+    assert "already at the top" in result.stderr

@@ -293,6 +293,29 @@ def startup_dc_figures(up, down):
     }
 
 
+def min_supply(vdd, margins):
+    """Lowest supply above which a margin stays positive over the whole falling sweep."""
+    if not margins[0] > 0:
+        raise MeasureError(f"margin is {margins[0]:g} V already at the top of the sweep, {vdd[0]:g} V")
+    failing = np.flatnonzero(margins <= 0)
+    if failing.size == 0:
+        return None
+    first = failing[0]
+    low, high = vdd[first], vdd[first - 1]
+    return low + (high - low) * (0 - margins[first]) / (margins[first - 1] - margins[first])
+
+
+def headroom_figures(vdd, names, columns):
+    figures = {}
+    for name, margins in zip(names, columns):
+        supply = min_supply(vdd, margins)
+        if supply is None:
+            print(f"{name}: margin stays positive down to {vdd[-1]:g} V, the end of the sweep")
+            continue
+        figures[f"min_supply_{name}_v"] = supply
+    return figures
+
+
 # Command line
 
 def plain(value):
@@ -390,6 +413,13 @@ def run_startup_dc(args):
         report(startup_dc_figures(*currents))
 
 
+def run_headroom(args):
+    names = args.names.split(",")
+    with naming(resolve(args.file)):
+        table = read_table(args.file, ["vdd"] + names, "falling")
+        report(headroom_figures(table[0], names, table[1:]))
+
+
 def number(text):
     value = float(text)
     if not math.isfinite(value):
@@ -458,6 +488,11 @@ def build_parser():
     startup_dc.add_argument("downfile")
     startup_dc.add_argument("--vdd", type=number, help="supply to compare at, V (default $SIGNOFF_VDD)")
     startup_dc.set_defaults(run=run_startup_dc)
+
+    headroom = commands.add_parser("headroom", help="lowest supply of each margin (columns vdd, margins)")
+    headroom.add_argument("file")
+    headroom.add_argument("--names", required=True, help="comma-separated names of the margin columns")
+    headroom.set_defaults(run=run_headroom)
 
     return parser
 
