@@ -12,12 +12,14 @@ vload iout 0 {vload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-5
 
 * corner supply
 op
 let vend = v(target)
 set vend = "$&vend"
+
+* tight tolerance for the sweeps, below the 0.1% that is judged
+option reltol=1e-5
 
 * up from 0 V and down from 2.0 V, both ending at the corner supply
 dc vsup 0 $vend 0.005

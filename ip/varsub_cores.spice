@@ -25,13 +25,13 @@ xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_A, high-resistance poly, 2 um wide against the poly width shift
-xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=97 $ seven 97 um segments, 110 kohm; sets Iref midway between the resistor corners
-xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=97
-xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=97
-xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=97
-xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=97
-xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=97
-xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=97
+xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=97.5 $ seven 97.5 um segments, 110 kohm; sets Iref midway between the resistor corners
+xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=97.5
+xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=97.5
+xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=97.5
+xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=97.5
+xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=97.5
+xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=97.5
 
 * core A PMOS sources
 xa_p1_1 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion for 0.3 V of V_SD at ss and -40 C
