@@ -2,9 +2,10 @@
 
 CONFIG := signoff/varsub.toml
 BENCHES := op temp_sweep line psrr supply startup_fast startup_slow startup_dc supply_step loop enable aggressor op_materials
+RUN ?= the last local run
 PLOT_DATA := build/signoff/varsub.sim.plots/spec/plots/tt
 
-.PHONY: all benches plots check test signoff
+.PHONY: all benches plots check test signoff results
 
 all: benches plots
 
@@ -16,6 +17,9 @@ plots:
 	python3 -m varsub.plots $(PLOT_DATA) doc
 
 check: test signoff
+
+results:
+	python3 -m varsub.results build/signoff/varsub README.md --run "$(RUN)"
 
 test:
 	python3 -m pytest -v tests

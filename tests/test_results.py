@@ -1,0 +1,102 @@
+# README results table tests
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from varsub import results  # noqa: E402
+
+ROW = "| Output current | at least 7.5 | 9.58 | uA | tt | 9.58 | 9.59 | met on the schematic |"
+
+
+# Helpers
+
+def make_run(folder, verdict="OPEN", table=None):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict}))
+    if table is None:
+        table = "\n".join([results.HEADER, "|---|---|---|---|---|---|---|---|", ROW]) + "\n"
+    (folder / "spec" / "table.md").write_text(table)
+    return folder
+
+
+def make_readme(path):
+    path.write_text(f"# Title\n\nbefore\n\n{results.BEGIN}\nold table\n{results.END}\n\nafter\n")
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "varsub.results", *args], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# Table written between the markers
+
+def test_table_replaces_old_section(tmp_path):
+    run = make_run(tmp_path / "run")
+    readme = make_readme(tmp_path / "README.md")
+    assert results.main([str(run), str(readme), "--run", "the CI run of test"]) == 0
+    text = readme.read_text()
+    assert "old table" not in text
+    assert ROW in text
+    assert "SIGNOFF OPEN" in text
+    assert "the CI run of test" in text
+    assert text.startswith("# Title\n\nbefore\n\n")
+    assert text.endswith("\n\nafter\n")
+
+
+def test_second_write_keeps_one_section(tmp_path):
+    run = make_run(tmp_path / "run")
+    readme = make_readme(tmp_path / "README.md")
+    results.main([str(run), str(readme), "--run", "first"])
+    results.main([str(run), str(readme), "--run", "second"])
+    text = readme.read_text()
+    assert text.count(results.BEGIN) == 1
+    assert "second" in text and "first" not in text
+
+
+# Inputs that give no table
+
+def test_missing_report_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").unlink()
+    readme = make_readme(tmp_path / "README.md")
+    result = run_cli(str(run), str(readme), "--run", "x")
+    assert result.returncode != 0
+    assert "report.json: no such file" in result.stderr
+    assert "old table" in readme.read_text()
+
+
+def test_garbled_report_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_text("{verdict")
+    result = run_cli(str(run), str(make_readme(tmp_path / "README.md")), "--run", "x")
+    assert result.returncode != 0
+    assert "not JSON" in result.stderr
+
+
+def test_table_without_header_fails(tmp_path):
+    run = make_run(tmp_path / "run", table="| A | B |\n|---|---|\n| 1 | 2 |\n")
+    with pytest.raises(results.ResultsError, match="expected header"):
+        results.read_run(run)
+
+
+def test_table_without_rows_fails(tmp_path):
+    run = make_run(tmp_path / "run", table=results.HEADER + "\n|---|---|---|---|---|---|---|---|\n")
+    with pytest.raises(results.ResultsError, match="no rows"):
+        results.read_run(run)
+
+
+def test_readme_without_markers_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n")
+    assert results.main([str(run), str(readme), "--run", "x"]) == 1
+    assert readme.read_text() == "# Title\n"
