@@ -2,9 +2,9 @@ Varsub digital aggressor
 
 .include ip/varsub.spice
 
-* Set tbank to three tau_F of the output filter
+* Run the bank for three tau_F of the slowest corner's output filter (0.85 us)
 .param tquiet=200n
-.param tbank=3.0u
+.param tbank=2.6u
 .param tstop={tquiet+tbank}
 .param window=200n
 .param vload=1.0

@@ -144,3 +144,14 @@ Supply slope at the ss corners
   the two crossing corners beyond the 7.5 to 12.5 uA window, which is the main
   function, so 0.6/0.5 um is kept and the line regulation row stays open at the
   ss corners. The next step is to match the M copy's V_SD to core B's p2.
+
+Aggressor run over its CPU budget
+  With the bank on for 3.0 us at a uniform 20 ps step, the aggressor run took
+  627 CPU-seconds at ss_cold_highvdd in a whole signoff run, against a budget
+  of 10 CPU-minutes. A grid of breakpoints every 10 ps in the last 200 ns
+  alone, with a longer step before it, was slower: a 0.6 us test run with the
+  grid had not finished after 5.7 CPU-minutes, where a 0.4 us run at a uniform
+  20 ps step took 56 CPU-seconds. ngspice shortens the step after each
+  breakpoint, which is the likely cause. The bank now runs for 2.6 us, three tau_F of the slowest
+  corner (0.85 us), and ``signoff sim signoff/varsub.toml aggressor --corner
+  ss_cold_highvdd`` took 532 CPU-seconds.

@@ -65,10 +65,14 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | `make` | every bench at tt, then the plots |
 | `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make results` | writes the table above from the last `signoff run` |
+| `make aggressor-long` | the aggressor bench over five tau_F at every corner, kept in `doc/aggressor_long.txt` |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
 `make check` is the test command that CI runs. To run one bench at one corner
 while you work, use `signoff sim signoff/varsub.toml BENCH --corner tt`.
 
 The aggressor bench is the longest run. It holds the time step to 20 ps over
-3.2 us and takes several CPU-minutes at each corner.
+2.8 us (200 ns quiet, then the bank for three tau_F of the slowest corner's
+output filter) and takes about 9 CPU-minutes at each corner.
+`make aggressor-long` runs the bank for five tau_F at every corner and keeps
+its record, failures included, in `doc/aggressor_long.txt`.
