@@ -71,15 +71,20 @@ First review
      - The output mirror, its wells, C_F and its cascode bias run from vdd_f,
        filtered by 1.5 kohm of res_high_po and 20 pF of MIM. The aggressor
        bench reads raw points at 20 ps over the whole run.
-     - ``signoff sim signoff/varsub.toml aggressor --corner tt``: deviation
-       0.21%, ripple 100.1 mV, steepest rail slew 1.03e8 V/s.
+     - The aggressor_deviation row is met at every corner, 0.10 to 0.35%.
+       The ripple is 100.1 mV at tt, and the steepest rail slew is 5.0e7 to
+       1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F)
+       gives 0.11 to 0.35%, so the rectified shift has settled.
    * - DR7
      - Five tau_F of a 2 us filter at 10 ps steps is 10 to 30 CPU-minutes a
        corner.
      - Serious
-     - The bank runs for 3.0 us, three tau_F at the slowest corner
-       (0.85 us at ff_hot_lowvdd), at a uniform 20 ps step.
-     - The same tt run took 504 CPU-seconds (8.4 minutes).
+     - The bank runs for 2.6 us, three tau_F at the slowest corner
+       (0.85 us at ff_hot_lowvdd), at a uniform 20 ps step. The five tau_F
+       record is ``make aggressor-long``, kept in doc/aggressor_long.txt.
+     - Each run is one ngspice thread, so its wall time bounds its CPU
+       time. In the CI run the five runs took 425 to 528 s (ss_cold_highvdd
+       the longest), under 10 CPU-minutes each.
    * - DR8
      - A settling time taken against the record's own end passes an output
        stuck at zero.
@@ -113,7 +118,7 @@ First review
      - An off PMOS on the filtered gate leaks through R_F at ff and 85 C.
      - Minor
      - The disable pull-up is on the diode side of R_F.
-     - The iref row at ff_hot reads 10.87 uA, and at ff_hot_lowvdd 7.67 uA.
+     - The iref row at ff_hot reads 10.88 uA, and at ff_hot_lowvdd 7.67 uA.
    * - DR13
      - The copies run at other drain voltages than their core devices.
      - Minor
