@@ -4,7 +4,7 @@
 
 * enable inverter
 xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only clamp gates
-xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet width for a mid-rail trip point
 
 * weak pull-up on the kick node
 xup1 up1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ three 20 um devices in series keep the current near 0.25 uA at 1.98 V
@@ -16,7 +16,7 @@ xdn_a s na dn vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.
 xdn_b dn nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same L as the core diodes, so the same V_T; W/L 5 sinks several times the pull-up at any corner
 
 * hold off while disabled
-xoff s en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff s en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to beat the 0.25 uA pull-up
 
 * invert the kick request
 xreq_p kick_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, drives two small gates
