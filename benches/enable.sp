@@ -8,6 +8,10 @@ ven en 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.01u 0 30u 0 30.01u {vdd})
 xdut vdd 0 en iout varsub
 vload iout 0 {vload}
 
+* Integrate with gear. With the trapezoidal rule the load current rang step by step
+* around its true value (10.90 and 11.03 uA at ff_hot) for the whole run after enable.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

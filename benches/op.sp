@@ -38,44 +38,12 @@ echo "idd_op_ua = $&idd_ua"
 * drain voltage of each copy beside its core device
 let vds_m1_a = v(xdut.na)
 let vds_ncopy = v(xdut.xsubtract.ns)
-let vsd_p1_b = v(vdd) - v(xdut.kick_b)
-let vsd_p2_b = v(vdd) - v(xdut.xcores.db)
+let vsd_p2_b = v(vdd) - v(xdut.xcores.q2b)
 let vsd_mcopy = v(vdd) - v(xdut.xsubtract.ps)
 echo "vds_m1_a = $&vds_m1_a"
 echo "vds_ncopy = $&vds_ncopy"
-echo "vsd_p1_b = $&vsd_p1_b"
 echo "vsd_p2_b = $&vsd_p2_b"
 echo "vsd_mcopy = $&vsd_mcopy"
-
-* saturation margin V_DS - V_DSsat of one unit of each group, in mV
-let margin_m2_a_mv = (@m.xdut.xcores.xa_m2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcores.xa_m2_1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_m2_a_mv = $&margin_m2_a_mv"
-let margin_p1_a_mv = (@m.xdut.xcores.xa_p1_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcores.xa_p1_1.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-echo "margin_p1_a_mv = $&margin_p1_a_mv"
-let margin_p2_a_mv = (@m.xdut.xcores.xa_p2_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcores.xa_p2_1.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-echo "margin_p2_a_mv = $&margin_p2_a_mv"
-let margin_shift_a_mv = (@m.xdut.xcores.xa_f.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcores.xa_f.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_shift_a_mv = $&margin_shift_a_mv"
-let margin_sink_a_mv = (@m.xdut.xcores.xa_s1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcores.xa_s1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_sink_a_mv = $&margin_sink_a_mv"
-let margin_m2_b_mv = (@m.xdut.xcores.xb_m2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcores.xb_m2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_m2_b_mv = $&margin_m2_b_mv"
-let margin_p1_b_mv = (@m.xdut.xcores.xb_p1_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcores.xb_p1_1.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-echo "margin_p1_b_mv = $&margin_p1_b_mv"
-let margin_p2_b_mv = (@m.xdut.xcores.xb_p2_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcores.xb_p2_1.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-echo "margin_p2_b_mv = $&margin_p2_b_mv"
-let margin_shift_b_mv = (@m.xdut.xcores.xb_f.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcores.xb_f.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_shift_b_mv = $&margin_shift_b_mv"
-let margin_sink_b_mv = (@m.xdut.xcores.xb_s1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcores.xb_s1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_sink_b_mv = $&margin_sink_b_mv"
-let margin_ncopy_mv = (@m.xdut.xsubtract.xn_1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsubtract.xn_1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_ncopy_mv = $&margin_ncopy_mv"
-let margin_ncopy_cascode_mv = (@m.xdut.xsubtract.xnc_1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsubtract.xnc_1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-echo "margin_ncopy_cascode_mv = $&margin_ncopy_cascode_mv"
-let margin_mcopy_mv = (@m.xdut.xsubtract.xm_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xsubtract.xm_1.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-echo "margin_mcopy_mv = $&margin_mcopy_mv"
-let margin_mcopy_cascode_mv = (@m.xdut.xsubtract.xmc_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xsubtract.xmc_1.msky130_fd_pr__pfet_01v8[vdsat]) * 1e3
-echo "margin_mcopy_cascode_mv = $&margin_mcopy_cascode_mv"
 .endc
 
 .end

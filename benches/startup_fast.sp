@@ -21,6 +21,12 @@ wrdata startup_fast_op.dat iop
 tran 20n 51u
 let iout = i(vload)
 wrdata startup_fast.dat iout
+
+* start-up request and both diode gates, for reading the release
+let kick_n = v(xdut.xstartup.kick_n)
+let na = v(xdut.na)
+let nb = v(xdut.nb)
+wrdata startup_fast_nodes.dat kick_n na nb iout
 .endc
 
 .end

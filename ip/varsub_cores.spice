@@ -25,31 +25,42 @@ xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_A, high-resistance poly, 2 um wide against the poly width shift
-xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=97.5 $ seven 97.5 um segments, 110 kohm; sets Iref midway between the resistor corners
-xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=97.5
-xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=97.5
-xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=97.5
-xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=97.5
-xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=97.5
-xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=97.5
+xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=91 $ seven 91 um segments, about 103 kohm; centres Iref between the crossing corners
+xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=91
+xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=91
+xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=91
+xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=91
+xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=91
+xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=91
 
 * core A PMOS sources
-xa_p1_1 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion for 0.3 V of V_SD at ss and -40 C
-xa_p1_2 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p1_3 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p1_4 kick_a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p2_1 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1, so m2 carries I1 too
-xa_p2_2 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p2_3 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_p2_4 da pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p1_1 q1a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion, saturated at the 0.19 V that its cascode leaves
+xa_p1_2 q1a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p1_3 q1a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p1_4 q1a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p2_1 q2a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1, so m2 carries I1 too
+xa_p2_2 q2a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p2_3 q2a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_p2_4 q2a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* core A PMOS cascodes
+xa_c1_1 kick_a pa q1a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so its V_SG sits 0.19 V under p1's at ss and -40 C and holds p1's V_SD there
+xa_c1_2 kick_a pa q1a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_c1_3 kick_a pa q1a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_c1_4 kick_a pa q1a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_c2_1 da pa q2a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the p1 cascode, so p1 and p2 see the same V_SD at any supply
+xa_c2_2 da pa q2a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_c2_3 da pa q2a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_c2_4 da pa q2a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core A level shift from m2's drain to the mirror gate
-xa_f vdd da pa vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide for gm, puts the gate pole above the loop's crossover
+xa_f vdd da pa pa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide for gm; own p-well on pa, so pa follows da with no body effect
 xa_s1 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower sink, 4 units of m1 for 5 uA
 xa_s2 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_s3 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_s4 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_cc da vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF dominant pole at m2's drain, twice the mirror gate load
+xa_rz da za vss sky130_fd_pr__res_high_po w=2 l=73.8 $ 12 kohm zero against the mirror gate pole; without it the cascoded loop overshot 22%
+xa_cc za vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF dominant pole at m2's drain, twice the mirror gate load
 
 * core B bottom diode, copied by the start-up only
 xb_m1_1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A
@@ -64,46 +75,49 @@ xb_m5_3 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20
 xb_m5_4 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B resistor driver, K = 1/8 of m1
-xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow, so the threshold term dominates; short, so its drain conductance doubles core B's supply slope against core A's
+xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=3 ps=3 $ W/L 1.2, so the threshold term dominates; 1.2 um2 halves the 0.6/0.5 device's V_T sigma
 
 * R_B, high-resistance poly with generic poly in series for a larger tc1
-xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=90 $ five 90 um segments, the same material as R_A so the two track
-xb_r2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2 l=90
-xb_r3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2 l=90
-xb_r4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2 l=90
-xb_r5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2 l=90
-xb_r6 rb5 vss sky130_fd_pr__res_generic_po w=2 l=100 $ 2.4 kohm, about 3% of R_B
+xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=84 $ five 84 um segments, the same material as R_A so the two track
+xb_r2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2 l=84
+xb_r3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2 l=84
+xb_r4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2 l=84
+xb_r5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2 l=84
+xb_r6 rb5 vss sky130_fd_pr__res_generic_po w=2 l=93.4 $ 2.3 kohm, about 3% of R_B
 
 * core B PMOS sources
-xb_p1_1 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A; M copy is 8 of these
-xb_p1_2 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p1_3 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p1_4 kick_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p2_1 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1
-xb_p2_2 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p2_3 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_p2_4 db pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p1_1 q1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A; M copy is 8 of these
+xb_p1_2 q1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p1_3 q1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p1_4 q1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p2_1 q2b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with p1
+xb_p2_2 q2b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p2_3 q2b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_p2_4 q2b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* core B PMOS cascodes
+xb_c1_1 kick_b pb q1b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as core A
+xb_c1_2 kick_b pb q1b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_c1_3 kick_b pb q1b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_c1_4 kick_b pb q1b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_c2_1 db pb q2b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_c2_2 db pb q2b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_c2_3 db pb q2b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb_c2_4 db pb q2b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * core B level shift
-xb_f vdd db pb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as core A
+xb_f vdd db pb pb sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as core A, in its own p-well on pb
 xb_s1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower sink, 5 uA
 xb_s2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_s3 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_s4 pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_cc db vdd sky130_fd_pr__cap_mim_m3_1 w=85 l=85 $ 14 pF, pb also carries the M copy's gates; 7 pF rang at 19% overshoot
+xb_rz db zb vss sky130_fd_pr__res_high_po w=2 l=49.2 $ 8 kohm zero, as core A
+xb_cc zb vdd sky130_fd_pr__cap_mim_m3_1 w=85 l=85 $ 14 pF, pb also carries the M copy's gates; 7 pF rang at 19% overshoot
 
 * clamps while disabled
 xa_offp pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds the gate at vdd
 xb_offp pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa_offn na en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds the diode gate at vss
 xb_offn nb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw_pa pa vss 20f
-cw_pb pb vss 20f
-cw_na na vss 20f
-cw_nb nb vss 20f
-cw_ra ra vss 30f
-cw_rb rb vss 30f
 
 .ends varsub_cores

@@ -169,13 +169,56 @@ def test_tc_cli_reads_record_in_signoff_dir(tmp_path):
     assert set(figures) == {"tc_ppm", "iref_min_ua", "iref_max_ua", "iref_mean_ua"}
 
 
+def line_record(path, vdd, iout, i1, i2, ncopy_gap, mcopy_gap):
+    return write_record(path, ["v-sweep", "iout", "i1", "i2", "ncopy_gap", "mcopy_gap"],
+                        vdd, iout, i1, i2, ncopy_gap, mcopy_gap)
+
+
+def test_core_line_known_answer():
+    vdd = np.linspace(1.62, 1.98, 37)
+    i1 = 5 * UA * (1 + 0.02 * (vdd - 1.8))
+    i2 = 4 * UA * (1 - 0.005 * (vdd - 1.8))
+    ncopy_gap = 0.35 + 0.01 * (vdd - 1.62)
+    mcopy_gap = 0.02 - 0.05 * (vdd - 1.62)
+    figures = measure.core_line_figures(vdd, i1, i2, ncopy_gap, mcopy_gap)
+    assert figures["slope_a_pct_per_v"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["slope_b_pct_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["drift_n_mv"] == pytest.approx(3.6, rel=1e-6)
+    assert figures["drift_m_mv"] == pytest.approx(18.0, rel=1e-6)
+
+    # Swap the cores and the copies
+    swapped = measure.core_line_figures(vdd, i2, i1, mcopy_gap, ncopy_gap)
+    assert swapped["slope_a_pct_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert swapped["slope_b_pct_per_v"] == pytest.approx(2.0, rel=1e-6)
+    assert swapped["drift_n_mv"] == pytest.approx(18.0, rel=1e-6)
+
+
+def test_core_line_dead_core_fails():
+    vdd = np.linspace(1.62, 1.98, 37)
+    with pytest.raises(measure.MeasureError, match="core b"):
+        measure.core_line_figures(vdd, np.full(37, 5 * UA), np.zeros(37), np.zeros(37), np.zeros(37))
+
+
 def test_line_cli_reads_record_in_current_folder(tmp_path):
     vdd = np.linspace(1.62, 1.98, 37)
     iout = 10 * UA * (1 + 0.01 * (vdd - 1.8))
-    write_record(tmp_path / "line.dat", ["v-sweep", "i(vload)"], vdd, iout)
+    flat = np.full(37, 5 * UA)
+    line_record(tmp_path / "line.dat", vdd, iout, flat, flat, np.full(37, 0.3), np.full(37, 0.1))
     result = run_cli("line", "line.dat", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures_of(result.stdout)["regulation_pct_per_v"] == pytest.approx(1.0, rel=1e-6)
+    figures = figures_of(result.stdout)
+    assert figures["regulation_pct_per_v"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["slope_a_pct_per_v"] == 0
+    assert figures["drift_m_mv"] == 0
+
+
+def test_line_cli_old_two_column_record_fails(tmp_path):
+    vdd = np.linspace(1.62, 1.98, 37)
+    write_record(tmp_path / "line.dat", ["v-sweep", "i(vload)"], vdd, 10 * UA + 0 * vdd)
+    result = run_cli("line", "line.dat", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "expected 6" in result.stderr
+    assert " = " not in result.stdout
 
 
 # Start-up settling

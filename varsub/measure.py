@@ -167,6 +167,17 @@ def line_figures(vdd, iout):
     }
 
 
+def core_line_figures(vdd, i1, i2, ncopy_gap, mcopy_gap):
+    """Each core's own supply slope and the drift of each copy's drain gap to its core device."""
+    figures = {}
+    for label, current in (("a", i1), ("b", i2)):
+        with naming(f"core {label}"):
+            figures[f"slope_{label}_pct_per_v"] = box_slope(vdd, current) * 100
+    figures["drift_n_mv"] = (ncopy_gap.max() - ncopy_gap.min()) * 1e3
+    figures["drift_m_mv"] = (mcopy_gap.max() - mcopy_gap.min()) * 1e3
+    return figures
+
+
 def settle_time(time, iout, start, final, tol):
     """Seconds from start to the last point outside tol of final, 0 if none."""
     after = time >= start
@@ -340,8 +351,9 @@ def run_tc(args):
 
 def run_line(args):
     with naming(resolve(args.file)):
-        vdd, iout = read_table(args.file, ("vdd", "iout"), "monotonic")
-        report(line_figures(vdd, iout))
+        vdd, iout, i1, i2, ncopy_gap, mcopy_gap = read_table(
+            args.file, ("vdd", "iout", "i1", "i2", "ncopy_gap", "mcopy_gap"), "monotonic")
+        report({**line_figures(vdd, iout), **core_line_figures(vdd, i1, i2, ncopy_gap, mcopy_gap)})
 
 
 def run_settle(args):
@@ -452,7 +464,7 @@ def build_parser():
     tc.add_argument("file")
     tc.set_defaults(run=run_tc)
 
-    line = commands.add_parser("line", help="line regulation, box method (columns vdd, iout)")
+    line = commands.add_parser("line", help="line regulation, core slopes and copy drifts (columns vdd, iout, i1, i2, ncopy_gap, mcopy_gap)")
     line.add_argument("file")
     line.set_defaults(run=run_line)
 
