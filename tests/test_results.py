@@ -27,6 +27,23 @@ def make_run(folder, verdict="OPEN", table=None):
     return folder
 
 
+CONFIG = """
+[library]
+cells = ["core", "mirror", "output"]
+layout = ""
+
+[[cell]]
+name = "mirror"
+layout = "build/gds/mirror.gds"
+"""
+
+
+def make_config(folder, text=CONFIG):
+    path = folder / "config.toml"
+    path.write_text(text)
+    return path
+
+
 def make_readme(path):
     path.write_text(f"# Title\n\nbefore\n\n{results.BEGIN}\nold table\n{results.END}\n\nafter\n")
     return path
@@ -42,10 +59,10 @@ def run_cli(*args):
 def test_table_replaces_old_section(tmp_path):
     run = make_run(tmp_path / "run")
     readme = make_readme(tmp_path / "README.md")
-    assert results.main([str(run), str(readme), "--run", "the CI run of test"]) == 0
+    assert results.main([str(run), str(readme), "--run", "the CI run of test", "--config", str(make_config(tmp_path))]) == 0
     text = readme.read_text()
     assert "old table" not in text
-    assert ROW in text
+    assert ROW[:-1] + "| extracted mirror; schematic core, output |" in text
     assert "SIGNOFF OPEN" in text
     assert "the CI run of test" in text
     assert text.startswith("# Title\n\nbefore\n\n")
@@ -55,8 +72,8 @@ def test_table_replaces_old_section(tmp_path):
 def test_second_write_keeps_one_section(tmp_path):
     run = make_run(tmp_path / "run")
     readme = make_readme(tmp_path / "README.md")
-    results.main([str(run), str(readme), "--run", "first"])
-    results.main([str(run), str(readme), "--run", "second"])
+    results.main([str(run), str(readme), "--run", "first", "--config", str(make_config(tmp_path))])
+    results.main([str(run), str(readme), "--run", "second", "--config", str(make_config(tmp_path))])
     text = readme.read_text()
     assert text.count(results.BEGIN) == 1
     assert "second" in text and "first" not in text
@@ -68,7 +85,7 @@ def test_missing_report_fails(tmp_path):
     run = make_run(tmp_path / "run")
     (run / "report.json").unlink()
     readme = make_readme(tmp_path / "README.md")
-    result = run_cli(str(run), str(readme), "--run", "x")
+    result = run_cli(str(run), str(readme), "--run", "x", "--config", str(make_config(tmp_path)))
     assert result.returncode != 0
     assert "report.json: no such file" in result.stderr
     assert "old table" in readme.read_text()
@@ -77,7 +94,7 @@ def test_missing_report_fails(tmp_path):
 def test_garbled_report_fails(tmp_path):
     run = make_run(tmp_path / "run")
     (run / "report.json").write_text("{verdict")
-    result = run_cli(str(run), str(make_readme(tmp_path / "README.md")), "--run", "x")
+    result = run_cli(str(run), str(make_readme(tmp_path / "README.md")), "--run", "x", "--config", str(make_config(tmp_path)))
     assert result.returncode != 0
     assert "not JSON" in result.stderr
 
@@ -98,5 +115,40 @@ def test_readme_without_markers_fails(tmp_path):
     run = make_run(tmp_path / "run")
     readme = tmp_path / "README.md"
     readme.write_text("# Title\n")
-    assert results.main([str(run), str(readme), "--run", "x"]) == 1
+    assert results.main([str(run), str(readme), "--run", "x", "--config", str(make_config(tmp_path))]) == 1
     assert readme.read_text() == "# Title\n"
+
+
+# Netlists named for each row
+
+def test_netlists_follow_cell_layouts(tmp_path):
+    assert results.read_netlists(make_config(tmp_path)) == "extracted mirror; schematic core, output"
+
+
+def test_all_drawn_names_no_schematic(tmp_path):
+    config = make_config(tmp_path, '[library]\ncells = ["a", "b"]\nlayout = "build/gds/{cell}.gds"\n')
+    assert results.read_netlists(config) == "extracted a, b"
+
+
+def test_unmeasured_row_names_no_netlist():
+    lines = [results.HEADER, "|---|---|---|---|---|---|---|---|",
+             "| Model | at most 2 |  | % |  |  |  | not measured |", ROW]
+    rows = results.with_netlists(lines, "extracted a")
+    assert rows[0].endswith("Status | Netlists |")
+    assert rows[2].endswith("not measured | none |")
+    assert rows[3].endswith("| extracted a |")
+
+
+def test_unknown_cell_entry_fails(tmp_path):
+    config = make_config(tmp_path, '[library]\ncells = ["a"]\n\n[[cell]]\nname = "z"\nlayout = "z.gds"\n')
+    with pytest.raises(results.ResultsError, match="'z' is not in"):
+        results.read_netlists(config)
+
+
+def test_missing_config_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    readme = make_readme(tmp_path / "README.md")
+    result = run_cli(str(run), str(readme), "--run", "x", "--config", str(tmp_path / "none.toml"))
+    assert result.returncode != 0
+    assert "none.toml: no such file" in result.stderr
+    assert "old table" in readme.read_text()

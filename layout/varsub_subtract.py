@@ -1,0 +1,316 @@
+# Varsub subtraction mirror layout
+
+import collections
+import dataclasses
+import pathlib
+
+import klayout.db as db
+
+import units
+from units import Box, nm
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELL = "varsub_subtract"
+SCHEMATIC = ROOT / "ip" / f"{CELL}.spice"
+OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
+PORTS = ["vdd", "vss", "en_b", "pa", "na", "pb", "x"]
+PROBED = ["ns", "ps"]
+RAILS = {"nfet": "vss", "pfet": "vdd"}
+
+UNIT_GAP = 500
+ROW_GAP = 1500
+RING_CLEARANCE = 1000
+WELL_GAP = 1000
+BAR_CLEARANCE = 300
+
+
+def names(prefix, first, last):
+    return [f"{prefix}_{index}" for index in range(first, last + 1)]
+
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    kind: str
+    devices: list
+    tracks: tuple
+    bottom_gates: tuple = ()
+
+
+# Device rows from the bottom up, with a "dummy" sized as its nearest device
+NMOS_ROWS = [
+    Row("n_copy", "nfet", ["dummy", *names("xn", 1, 16), "dummy"], ("vss", "ns")),
+    Row("n_cascode", "nfet", [*names("xnc", 1, 4), "xbn_d", "xbn_off"], ("vss", "vcn", "ns", "x")),
+]
+PMOS_ROWS = [
+    Row("p_cascode", "pfet", ["dummy", *names("xmc", 1, 8), "dummy"], ("vdd", "ps", "x")),
+    Row("m_copy", "pfet", ["dummy", *names("xm", 1, 4), "xbn_p", *names("xm", 5, 8), "dummy"], ("vdd", "ps", "vcn"),
+        bottom_gates=("xbn_p",)),
+]
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: int
+    l: int
+    dummy: bool = False
+
+
+def read_schematic(path, cell):
+    """The transistors of one subcircuit, by instance name, with sizes in nm."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            devices[words[0]] = Device(words[0], *words[1:6], nm(float(values["w"])), nm(float(values["l"])))
+    return devices
+
+
+# Placement
+
+def row_devices(row, schematic):
+    found = []
+    for at, name in enumerate(row.devices):
+        if name != "dummy":
+            device = schematic[name]
+            if row.kind not in device.model:
+                raise SystemExit(f"{name} is a {device.model}, so it can't sit in the {row.kind} row {row.name}")
+            found.append(device)
+            continue
+        nearest = min((other for other, found_name in enumerate(row.devices) if found_name != "dummy"), key=lambda other: abs(other - at))
+        model = schematic[row.devices[nearest]]
+        rail = RAILS[row.kind]
+        found.append(Device(f"dummy_{row.name}_{at}", rail, rail, rail, rail, model.model, model.w, model.l, dummy=True))
+    return found
+
+
+def track_table(row, base):
+    return {net: units.track_y(base, index) for index, net in enumerate(row.tracks)}
+
+
+def needs_reach(device, tracks, base):
+    """Whether a strip of the device is too short to meet its net's track."""
+    low, high = base + 335, base + device.w - 335
+    return not device.dummy and any(not low <= tracks[net] <= high for net in (device.source, device.drain))
+
+
+def row_extent(row, schematic):
+    """Room that a row needs below and above its diffusion base."""
+    devices = row_devices(row, schematic)
+    tracks = track_table(row, 0)
+    bottom = any(device.name in row.bottom_gates or needs_reach(device, tracks, 0) for device in devices)
+    return (units.HEAD_POLY if bottom else units.ENDCAP + units.IMPLANT), max(device.w for device in devices) + units.HEAD_POLY
+
+
+def place_row(canvas, row, schematic, base):
+    devices = row_devices(row, schematic)
+    widths = [2 * units.SD + device.l for device in devices]
+    x = units.snap(-(sum(widths) + UNIT_GAP * (len(widths) - 1)) // 2)
+    tracks = track_table(row, base)
+    placed = []
+    for device, width in zip(devices, widths):
+        short = needs_reach(device, tracks, base)
+        gate = "bottom" if short or device.name in row.bottom_gates else "top"
+        if device.dummy:
+            tie = "all"
+        else:
+            tie = {device.drain: "drain", device.source: "source"}.get(device.gate)
+        reach = None
+        if short:
+            ys = [tracks[net] for net in (device.source, device.drain)]
+            reach = (min(ys) - 160, max(ys) + 160)
+        unit = units.mos(canvas, row.kind, device.w, device.l, x, base, device.name, gate, tie, reach)
+        placed.append((unit, device))
+        x += width + UNIT_GAP
+
+    # Cover the row with one implant, so that no narrow gap is left between units
+    diffusion = units.extent_of([(None, Box(unit.x, unit.y, unit.x + unit.width, unit.y + unit.w)) for unit, _ in placed])
+    canvas.box("nsdm" if row.kind == "nfet" else "psdm", diffusion.grown(units.IMPLANT))
+    return placed, tracks
+
+
+def place_group(canvas, rows, schematic, bottom):
+    """Rows stacked upward from bottom: [(row, placed, tracks)] and the group's extent."""
+    placed_rows, y = [], bottom
+    for row in rows:
+        below, above = row_extent(row, schematic)
+        base = units.snap(y + below)
+        placed, tracks = place_row(canvas, row, schematic, base)
+        placed_rows.append((row, placed, tracks))
+        y = base + above + ROW_GAP
+    extent = units.extent_of([(None, unit.bbox) for _, placed, _ in placed_rows for unit, _ in placed])
+    return placed_rows, extent.grown(units.IMPLANT)
+
+
+# Routing
+
+@dataclasses.dataclass
+class Bar:
+    """A met1 gate run along one side of a row, free to stretch between low and high."""
+    net: str
+    row: str
+    side: str
+    box: Box
+    low: int = -10**9
+    high: int = 10**9
+
+
+def gate_bars(row, placed):
+    bars, pads = {}, collections.defaultdict(list)
+    for unit, device in placed:
+        tied = device.dummy or device.gate in (device.drain, device.source)
+        pads[unit.gate_side].append((device.gate, unit.gate, tied))
+        if tied:
+            continue
+        key = (device.gate, unit.gate_side)
+        if key in bars:
+            bars[key].box = bars[key].box.joined(unit.gate)
+        else:
+            bars[key] = Bar(device.gate, row.name, unit.gate_side, unit.gate)
+
+    # Bound each run by the other gate pads on its side
+    for bar in bars.values():
+        for net, pad, tied in pads[bar.side]:
+            if net == bar.net and not tied:
+                continue
+            if pad.x2 <= bar.box.x1:
+                bar.low = max(bar.low, pad.x2 + BAR_CLEARANCE)
+            elif pad.x1 >= bar.box.x2:
+                bar.high = min(bar.high, pad.x1 - BAR_CLEARANCE)
+            else:
+                raise SystemExit(f"row {row.name}: the {bar.net} gate run crosses a {net} gate")
+    return list(bars.values())
+
+
+def choose_trunks(intervals):
+    """x of each net's trunk on the trunk grid, narrowest interval first, nearest its middle."""
+    chosen = {}
+    for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1][1] - item[1][0]):
+        pitch = units.TRUNK_PITCH
+        candidates = range(-(-(low + 250) // pitch) * pitch, high - 250 + 1, pitch)
+        free = [x for x in candidates if all(abs(x - other) >= pitch for other in chosen.values())]
+        if not free:
+            raise SystemExit(f"no trunk column left for {net} between {low} and {high} nm")
+        chosen[net] = min(free, key=lambda x: abs(x - (low + high) // 2))
+    return chosen
+
+
+def build():
+    schematic = read_schematic(SCHEMATIC, CELL)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    canvas = units.Canvas(top)
+
+    # Place the NMOS rows inside a p-tap ring and the PMOS rows above, inside an n-tap ring
+    count = sum(len(row.devices) for row in NMOS_ROWS + PMOS_ROWS)
+    print(f"placing {count} units from {SCHEMATIC.relative_to(ROOT)}")
+    nmos, nmos_extent = place_group(canvas, NMOS_ROWS, schematic, 0)
+    p_ring = units.ring(canvas, "p", nmos_extent.grown(RING_CLEARANCE))
+    pmos_bottom = p_ring.outer.y2 + WELL_GAP + units.NWELL_OVER_TAP + units.TAP_WIDTH + RING_CLEARANCE
+    pmos, pmos_extent = place_group(canvas, PMOS_ROWS, schematic, pmos_bottom)
+    n_ring = units.ring(canvas, "n", pmos_extent.grown(RING_CLEARANCE))
+    rings = {"vss": p_ring, "vdd": n_ring}
+    top_edge = n_ring.outer.y2 + units.NWELL_OVER_TAP
+
+    # Collect the strip contacts on each row's tracks and the gate runs
+    strips, bars = [], []
+    for row, placed, tracks in nmos + pmos:
+        for unit, device in placed:
+            for end, net in (("s", device.source), ("d", device.drain)):
+                box = unit.strips[end]
+                if net not in tracks:
+                    raise SystemExit(f"row {row.name} has no track for {net} ({device.name})")
+                if not box.y1 + 160 <= tracks[net] <= box.y2 - 160:
+                    raise SystemExit(f"{device.name}: the {net} track misses its strip")
+                strips.append((row.name, net, box.cx, tracks[net]))
+        bars += gate_bars(row, placed)
+
+    # Give a met3 trunk to every port and to every net that leaves its row
+    rows_of = collections.defaultdict(set)
+    for row_name, net, _, _ in strips:
+        rows_of[net].add(row_name)
+    for bar in bars:
+        rows_of[bar.net].add(bar.row)
+    if missing := [port for port in PORTS if port not in rows_of]:
+        raise SystemExit(f"ports with no device: {missing}")
+    low = max(p_ring.inner.x1, n_ring.inner.x1) + 500
+    high = min(p_ring.inner.x2, n_ring.inner.x2) - 500
+    intervals = {}
+    for net in sorted(rows_of):
+        if net not in rings and (len(rows_of[net]) > 1 or net in PORTS):
+            runs = [bar for bar in bars if bar.net == net]
+            intervals[net] = (max([low] + [bar.low for bar in runs]), min([high] + [bar.high for bar in runs]))
+    trunks = choose_trunks(intervals)
+    print("trunks: " + ", ".join(f"{net} at {x / 1000:g} um" for net, x in sorted(trunks.items(), key=lambda item: item[1])))
+
+    # Draw the met2 tracks with their vias to the strips, the rings and the trunks
+    spans = collections.defaultdict(list)
+    for row_name, net, x, y in strips:
+        units.via(canvas, x, y, "met1", "met2", pads=False)
+        spans[row_name, net, y].append(x)
+    reach = collections.defaultdict(list)
+    for (row_name, net, y), xs in spans.items():
+        if net in rings:
+            for side in ("left", "right"):
+                xs.append(rings[net].sides[side].cx)
+                units.via(canvas, xs[-1], y, "met1", "met2", pads=False)
+        if net in trunks:
+            xs.append(trunks[net])
+            units.via(canvas, trunks[net], y, "met2", "met3", pads=False)
+            reach[net].append(y)
+        units.run(canvas, "met2", min(xs), y, max(xs), y, units.MET2_TRACK, units.TRACK_END)
+
+    # Draw the gate runs with their stacks up to the trunks
+    for bar in bars:
+        if bar.net not in trunks:
+            raise SystemExit(f"the {bar.net} gate run in {bar.row} has no trunk")
+        x = trunks[bar.net]
+        box = bar.box.joined(Box(x - 250, bar.box.y1, x + 250, bar.box.y2))
+        canvas.box("met1", box)
+        units.via(canvas, x, box.cy, "met1", "met3")
+        reach[bar.net].append(box.cy)
+
+    # Draw the trunks, taking each port to the top edge
+    for net, x in trunks.items():
+        low, high = min(reach[net]), max(reach[net])
+        if net in PORTS:
+            units.run(canvas, "met3", x, low, x, top_edge - units.MET3_TRUNK // 2, units.MET3_TRUNK)
+            canvas.label("met3", net, x, top_edge - 300)
+        else:
+            units.run(canvas, "met3", x, low, x, high, units.MET3_TRUNK)
+            canvas.label("met3", net, x, (low + high) // 2)
+    if unlabelled := [net for net in PROBED if net not in trunks]:
+        raise SystemExit(f"probed nets with no trunk to label: {unlabelled}")
+
+    # Label the supplies on their rings
+    canvas.label("met1", "vss", 0, p_ring.sides["bottom"].cy)
+    canvas.label("met1", "vdd", 0, n_ring.sides["top"].cy)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    box = top.dbbox()
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    build()

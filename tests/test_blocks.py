@@ -1,0 +1,288 @@
+# Block bench measurement tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from varsub import blocks  # noqa: E402
+from varsub.measure import MeasureError  # noqa: E402
+
+UA = 1e-6
+
+# Discrete orthogonal polynomials on five equally spaced points
+CUBIC = np.array([-1.2, 2.4, 0.0, -2.4, 1.2])
+QUARTIC = np.array([1.0, -4.0, 6.0, -4.0, 1.0])
+SQUARE = np.array([2.0, -1.0, -2.0, -1.0, 2.0])
+
+
+# Helpers
+
+def write_record(path, names, *columns):
+    """Write columns the way ngspice wrdata does with wr_vecnames set."""
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value: .10e}" for value in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def run_cli(*args, folder, temp=None, vdd=None):
+    env = dict(os.environ)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        env.pop(name, None)
+    env["SIGNOFF_DIR"] = str(folder)
+    if temp is not None:
+        env["SIGNOFF_TEMP"] = str(temp)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = str(vdd)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    return subprocess.run([sys.executable, "-m", "varsub.blocks", *map(str, args)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+# Signals
+
+def core_current(temp, vdd, nominal, slope, curve, supply_slope, vdd0=1.8):
+    """Core current in A, quadratic in temperature about 27 C and linear in supply."""
+    offset = temp - 27.0
+    return (nominal + slope * offset + curve * offset ** 2 + supply_slope * (vdd - vdd0)) * UA
+
+
+def core_records(folder, corner_temp=27.0, corner_vdd=1.8, falling=False):
+    temp = np.arange(-40.0, 86.0)
+    vdd = np.linspace(1.62, 1.98, 73)
+    if falling:
+        temp = temp[::-1]
+    i1_temp = core_current(temp, corner_vdd, 4.5, -0.007, 2e-6, 0.12, corner_vdd)
+    i2_temp = core_current(temp, corner_vdd, 3.9, -0.013, -1e-6, 0.18, corner_vdd)
+    i1_supply = core_current(corner_temp, vdd, 4.5, -0.007, 2e-6, 0.12, corner_vdd)
+    i2_supply = core_current(corner_temp, vdd, 3.9, -0.013, -1e-6, 0.18, corner_vdd)
+    write_record(folder / "cores_temp.dat", ["temp-sweep", "i1", "i2"], temp, i1_temp, i2_temp)
+    write_record(folder / "cores_supply.dat", ["v-sweep", "i1", "i2"], vdd, i1_supply, i2_supply)
+
+
+def subtract_records(folder, temp=None, n_eff=None, m_eff=None, i1=5 * UA, i2=4 * UA):
+    if temp is None:
+        temp = np.arange(-40.0, 86.0)
+    if n_eff is None:
+        n_eff = 3.9 + 7e-4 * (temp - 27.0)
+    if m_eff is None:
+        m_eff = 1.98 + 5e-5 * (temp - 27.0)
+    i1_column = np.full_like(temp, i1)
+    ix_n = n_eff * i1
+    ix_both = n_eff * i1 - m_eff * i2
+    names = ["temp-sweep", "i1", "i2", "ix"]
+    write_record(folder / "subtract_n.dat", names, temp, i1_column, np.zeros_like(temp), ix_n)
+    write_record(folder / "subtract_both.dat", names, temp, i1_column, np.full_like(temp, i2), ix_both)
+
+
+# Cores
+
+def test_core_fit_known_answer():
+    temp = np.arange(-40.0, 86.0)
+    vdd = np.linspace(1.62, 1.98, 73)
+    figures = blocks.core_figures("i1", temp, core_current(temp, 1.8, 4.5, -0.007, 2e-6, 0.12),
+                                  vdd, core_current(27.0, vdd, 4.5, -0.007, 2e-6, 0.12), 27.0, 1.8, 1e-3)
+
+    # 4.977978 uA at -40 C and 4.100728 uA at 85 C, over 125 C and 4.5 uA
+    assert figures["i1_fall_ppm"] == pytest.approx(0.87725 / (125 * 4.5) * 1e6, rel=1e-6)
+    assert figures["i1_ua"] == pytest.approx(4.5, rel=1e-9)
+    assert figures["i1_a0_ua"] == pytest.approx(4.5, rel=1e-9)
+    assert figures["i1_a1_ua_per_c"] == pytest.approx(-0.007, rel=1e-6)
+    assert figures["i1_a2_ua_per_c2"] == pytest.approx(2e-6, rel=1e-5)
+    assert figures["i1_fit_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["i1_supply_ua_per_v"] == pytest.approx(0.12, rel=1e-6)
+    assert figures["i1_supply_pct_per_v"] == pytest.approx(0.12 / 4.5 * 100, rel=1e-6)
+
+
+def test_rising_core_gives_negative_fall():
+    temp = np.arange(-40.0, 86.0)
+    vdd = np.linspace(1.62, 1.98, 73)
+    figures = blocks.core_figures("i2", temp, core_current(temp, 1.8, 4.5, 0.007, 0.0, -0.12),
+                                  vdd, core_current(27.0, vdd, 4.5, 0.007, 0.0, -0.12), 27.0, 1.8, 1e-3)
+    assert figures["i2_fall_ppm"] == pytest.approx(-0.007 * 125 / (125 * 4.5) * 1e6, rel=1e-6)
+    assert figures["i2_a1_ua_per_c"] == pytest.approx(0.007, rel=1e-6)
+    assert figures["i2_supply_ua_per_v"] == pytest.approx(-0.12, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["peak_above", "dip_below"])
+def test_core_fit_error_is_the_largest_residual_either_side(sign):
+    # A quartic term leaves residuals 6 and -4 (or -6 and 4) times its size
+    temp = 27.0 + 30.0 * np.arange(-2, 3)
+    current = core_current(temp, 1.8, 4.5, -0.007, 2e-6, 0.0) + sign * 0.01 * UA * QUARTIC
+    vdd = np.linspace(1.62, 1.98, 5)
+    supply = np.full_like(vdd, current[2])
+    figures = blocks.core_figures("i1", temp, current, vdd, supply, 27.0, 1.8, 1e-3)
+    nominal = 4.5 + sign * 0.06
+    assert figures["i1_fit_error_pct"] == pytest.approx(0.06 / nominal * 100, rel=1e-6)
+    assert figures["i1_a1_ua_per_c"] == pytest.approx(-0.007, rel=1e-6)
+
+
+def test_cores_cli_known_answer(tmp_path):
+    core_records(tmp_path)
+    result = run_cli("cores", "cores_temp.dat", "cores_supply.dat", folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 0, result.stderr
+    assert "corner temperature 27 C from SIGNOFF_TEMP" in result.stdout
+    figures = figures_of(result.stdout)
+    assert figures["i1_ua"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["i2_ua"] == pytest.approx(3.9, rel=1e-6)
+    assert figures["i2_a1_ua_per_c"] == pytest.approx(-0.013, rel=1e-5)
+    assert figures["i2_a2_ua_per_c2"] == pytest.approx(-1e-6, rel=1e-3)
+    assert figures["i2_supply_pct_per_v"] == pytest.approx(0.18 / 3.9 * 100, rel=1e-5)
+    assert figures["i1_supply_pct_per_v"] == pytest.approx(0.12 / 4.5 * 100, rel=1e-5)
+    assert len(figures) == 18
+
+
+def test_cores_cli_at_a_hot_corner_with_falling_sweep(tmp_path):
+    core_records(tmp_path, corner_temp=85.0, corner_vdd=1.98, falling=True)
+    result = run_cli("cores", "cores_temp.dat", "cores_supply.dat", "--temp", 85, "--vdd", 1.98, folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+
+    # 4.5 - 0.406 + 0.006728 uA at 85 C
+    assert figures["i1_ua"] == pytest.approx(4.100728, rel=1e-6)
+    assert figures["i1_a0_ua"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["i1_supply_pct_per_v"] == pytest.approx(0.12 / 4.100728 * 100, rel=1e-5)
+    assert figures["i1_fall_ppm"] == pytest.approx(0.87725 / (125 * 4.5) * 1e6, rel=1e-5)
+
+
+# Subtraction
+
+def test_effective_ratios_known_answer():
+    temp = np.arange(-40.0, 86.0)
+    n_eff = 3.9 + 7e-4 * (temp - 27.0)
+    m_eff = 1.98 + 5e-5 * (temp - 27.0)
+    i1, i2 = np.full_like(temp, 5 * UA), np.full_like(temp, 4 * UA)
+    copy_n = (temp, i1, np.zeros_like(temp), n_eff * i1)
+    copy_both = (temp, i1, i2, n_eff * i1 - m_eff * i2)
+    _, n_found, m_found = blocks.effective_ratios(copy_n, copy_both)
+    assert n_found == pytest.approx(n_eff, rel=1e-12)
+    assert m_found == pytest.approx(m_eff, rel=1e-12)
+
+
+def test_subtract_cli_known_answer(tmp_path):
+    subtract_records(tmp_path)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", folder=tmp_path, temp=-40)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["n_eff_27c"] == pytest.approx(3.9, rel=1e-6)
+    assert figures["n0"] == pytest.approx(3.9, rel=1e-6)
+    assert figures["n1_per_c"] == pytest.approx(7e-4, rel=1e-5)
+    assert figures["n_eff"] == pytest.approx(3.9 - 0.0469, rel=1e-6)
+    assert figures["m_eff_27c"] == pytest.approx(1.98, rel=1e-6)
+    assert figures["m0"] == pytest.approx(1.98, rel=1e-6)
+    assert figures["m1_per_c"] == pytest.approx(5e-5, rel=1e-4)
+    assert figures["m_eff"] == pytest.approx(1.98 - 0.00335, rel=1e-6)
+    assert figures["n_fit_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert len(figures) == 10
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["peak_above", "dip_below"])
+def test_ratio_fit_error_is_the_largest_residual_either_side(sign):
+    # Residuals of 2.6 and -2.2 (or -2.6 and 2.2) hundredths
+    temp = 27.0 + 30.0 * np.arange(-2, 3)
+    ratio = 3.9 + 7e-4 * (temp - 27.0) + sign * 0.01 * (SQUARE + 0.5 * CUBIC)
+    figures = blocks.ratio_figures("n", temp, ratio, 27.0)
+    nominal = 3.9 - sign * 0.02
+    assert figures["n_fit_error_pct"] == pytest.approx(0.026 / nominal * 100, rel=1e-6)
+    assert figures["n1_per_c"] == pytest.approx(7e-4, rel=1e-6)
+    assert figures["n_eff_27c"] == pytest.approx(nominal, rel=1e-9)
+
+
+def test_swapped_subtract_files_fail(tmp_path):
+    subtract_records(tmp_path)
+    result = run_cli("subtract", "subtract_both.dat", "subtract_n.dat", folder=tmp_path, temp=27)
+    assert result.returncode == 2
+    assert "I2 with both copies on is 0 at point 1" in result.stderr
+    assert " = " not in result.stdout
+
+
+# Bad records through the command line
+
+GOOD_TEMP = " temp-sweep i1 i2\n -4.0e+01 4.9e-06 4.7e-06\n 2.7e+01 4.5e-06 3.9e-06\n 8.5e+01 4.1e-06 3.1e-06\n"
+GOOD_SUPPLY = " v-sweep i1 i2\n 1.62 4.48e-06 3.87e-06\n 1.8 4.5e-06 3.9e-06\n 1.98 4.52e-06 3.93e-06\n"
+CORES = ["cores", "cores_temp.dat", "cores_supply.dat"]
+SUBTRACT = ["subtract", "subtract_n.dat", "subtract_both.dat"]
+
+BAD_INPUTS = [
+    ("missing_supply_file", {"cores_temp.dat": GOOD_TEMP}, CORES, "cores_supply.dat: no such file"),
+    ("empty_temperature_file", {"cores_temp.dat": "", "cores_supply.dat": GOOD_SUPPLY}, CORES,
+     "cores_temp.dat: file is empty"),
+    ("garbled_line", {"cores_temp.dat": GOOD_TEMP + " 9.0e+01 4.0e-06 3.O-06\n", "cores_supply.dat": GOOD_SUPPLY},
+     CORES, "cores_temp.dat: line 5 is not all numbers"),
+    ("nan_current", {"cores_temp.dat": GOOD_TEMP, "cores_supply.dat": GOOD_SUPPLY + " 2.0 nan 3.9e-06\n"},
+     CORES, "cores_supply.dat: line 5 holds NaN or inf"),
+    ("missing_column", {"cores_temp.dat": " temp-sweep i1\n -40 4.9e-06\n 27 4.5e-06\n 85 4.1e-06\n",
+                        "cores_supply.dat": GOOD_SUPPLY}, CORES, "cores_temp.dat: header has 2 columns"),
+    ("dead_core", {"cores_temp.dat": GOOD_TEMP.replace("3.9e-06", "3.9e-12"), "cores_supply.dat": GOOD_SUPPLY},
+     CORES, "cores_temp.dat: I2 is 3.9e-12 at point 2, not above 5e-07"),
+    ("corner_outside_sweep", {"cores_temp.dat": GOOD_TEMP, "cores_supply.dat": GOOD_SUPPLY},
+     CORES + ["--temp", "125"], "i1, temperature sweep: corner temperature 125 C is outside the sweep"),
+    ("sweeps_disagree", {"cores_temp.dat": GOOD_TEMP, "cores_supply.dat": GOOD_SUPPLY.replace("1.8 4.5e-06", "1.8 4.6e-06")},
+     CORES, "i1: the sweeps disagree at the corner, 4.5 uA in temperature and 4.6 uA in supply"),
+    ("missing_subtract_file", {}, SUBTRACT, "subtract_n.dat: no such file"),
+    ("subtract_runs_differ_in_temperature",
+     {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 30 5e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
+     SUBTRACT, "do not share one temperature sweep"),
+    ("subtract_runs_differ_in_i1",
+     {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 27 4e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
+     SUBTRACT, "I1 differs between the two runs"),
+    ("m_copy_dead",
+     {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.9e-5\n 27 5e-6 4e-6 1.94e-5\n 85 5e-6 4e-6 1.96e-5\n"},
+     SUBTRACT, "effective M is 0 at point 1, not above 0"),
+]
+
+
+@pytest.mark.parametrize("files, args, message", [case[1:] for case in BAD_INPUTS],
+                         ids=[case[0] for case in BAD_INPUTS])
+def test_bad_input_exits_2_with_message(tmp_path, files, args, message):
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    result = run_cli(*args, folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_corner_temperature_fails(tmp_path):
+    core_records(tmp_path)
+    result = run_cli("cores", "cores_temp.dat", "cores_supply.dat", folder=tmp_path, vdd=1.8)
+    assert result.returncode == 2
+    assert "no corner temperature" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_garbled_corner_supply_fails(tmp_path):
+    core_records(tmp_path)
+    result = run_cli("cores", "cores_temp.dat", "cores_supply.dat", folder=tmp_path, temp=27, vdd="1.8V")
+    assert result.returncode == 2
+    assert "SIGNOFF_VDD '1.8V' is not a number" in result.stderr
+
+
+def test_core_sweeps_that_disagree_raise():
+    temp = np.arange(-40.0, 86.0)
+    vdd = np.linspace(1.62, 1.98, 73)
+    supply = core_current(27.0, vdd, 4.5, -0.007, 0.0, 0.12) * 1.01
+    with pytest.raises(MeasureError, match="the sweeps disagree"):
+        blocks.core_figures("i1", temp, core_current(temp, 1.8, 4.5, -0.007, 0.0, 0.12), vdd, supply, 27.0, 1.8, 1e-3)
