@@ -2,12 +2,14 @@ Varsub design notes
 ===================
 
 Varsub takes the currents of two self-biased cores and subtracts them,
-Iref = N*I1 - M*I2 with N = 4 and M = 2. Each core runs near 5 uA at tt. Core A
-falls by about 1600 ppm/K and core B by about 3300 ppm/K, so N*I1 (about 18 uA)
-and M*I2 (about 8 uA) fall by nearly the same current and Iref stays near 9.6 uA.
+Iref = N*I1 - M*I2 with N = 4 and M = 2. Each core runs near 4.8 uA at tt. Core A
+falls by about 1600 ppm/K and core B by about 2900 ppm/K, so N*I1 (about 18.6 uA)
+and M*I2 (about 9 uA) fall by nearly the same current and Iref stays near 9.6 uA.
 The figures in these notes come from ``signoff sim signoff/varsub.toml BENCH
---corner CORNER`` on the schematics of this release, with the bench and corner
-named beside each figure.
+--corner CORNER`` with the bench and corner named beside each figure. Figures
+of the first release were taken on its schematics, and figures of the second
+release on the schematics of the repaired cores before they were drawn, unless
+a run on the extracted netlists is named.
 
 Cores
 -----
@@ -23,18 +25,24 @@ No PMOS diode sits above the stack. Both branches have PMOS current sources
 source follower whose sink is a copy of m1. This closes a local loop from m2's
 drain through the follower to the PMOS gate. The loop is compensated by a MIM
 capacitor from m2's drain to vdd (4 pF in core A, 14 pF in core B, whose gate
-also carries the M copy).
+also carries the M copy) in series with a zero resistor (12 kohm and 8 kohm).
+
+Each follower sits in its own p-well with its body on its source, so the
+mirror gate follows m2's drain with no body effect. p1 and p2 each have a PMOS
+cascode of four 10/0.35 um units with their gates on the mirror gate. The short
+cascodes have a V_SG about 0.19 V below that of the 10/4 units at ss and
+-40 C, so they hold p1 and p2 at that V_SD whatever the supply, and both see
+the same V_SD. The M copy in varsub_subtract has eight of the same cascode
+units on pb, so its drain sits exactly where core B's p2 drain sits.
 
 The slopes are set by three choices:
 
-* R_A is seven 97.5 um segments of res_high_po, 2 um wide.
-* R_B is five 90 um segments of res_high_po and one 100 um segment of
+* R_A is seven 91 um segments of res_high_po, 2 um wide.
+* R_B is five 84 um segments of res_high_po and one 93.4 um segment of
   res_generic_po, so the two resistors are mostly one material and track
   across the sheet corners, while R_B keeps a slightly larger tc1.
 * m2 is twice m1 in core A, which adds an overdrive share and flattens it, and
-  one eighth of m1 in core B (0.6/0.5 um), so its threshold term dominates.
-  The short m2 also gives core B about twice core A's supply slope, which
-  cancels in the subtraction.
+  one eighth of m1 in core B (1.2/1 um), so its threshold term dominates.
 
 Start-up and enable
 -------------------
@@ -45,6 +53,12 @@ na and nb, discharge it once both cores run. An inverter turns s into kick_n,
 which gates two PMOS injectors into the top of each diode stack (kick_a,
 kick_b). The zero-current state therefore has no DC solution, and once both
 cores run s sits near 10 mV and the injectors are off.
+
+The inverter's pull-up is weak (0.42/10 um) and kick_n carries 1 pF to vss.
+The capacitor holds kick_n low through a supply ramp, so the injectors act
+while the supply rises, and the weak pull-up lets kick_n rise over about 2 us
+once s falls. The injectors therefore hand over to the core loops gradually
+instead of stopping at the moment both diode gates are up.
 
 With EN low, pa and pb are pulled to vdd, na and nb to vss, s to vss, the
 subtraction's NMOS cascode gate to vss, and the output gates up on the diode
@@ -69,23 +83,27 @@ at ss and -40 C (nfet V_GS 0.66 V and pfet V_SG 1.23 V at 0.5 uA per square),
 before sizing, and then read from the headroom bench, which lowers the supply
 at ss_cold until each device's V_DS falls below its V_DSsat.
 
-============================  ==========  ======================
-Branch                        Hand (V)    headroom, ss_cold (V)
-============================  ==========  ======================
-p1 over m5 over m1 (core A)   1.42        1.358
-p1 over m5 over m1 (core B)   1.42        1.348
-m2 over R (core A)            1.14        1.237
-Follower sink (core A)        1.33        1.287
-N copy and cascode at x       1.48        1.414
-M copy                        1.30        1.328
-Output copy at 1.0 V          1.23        1.149
-Output cascode bias           1.35        1.363
-============================  ==========  ======================
+============================  ==========  ===============  ===============
+Branch                        Hand (V)    first release    second release
+============================  ==========  ===============  ===============
+p1, cascode, m5, m1 (core A)  1.42        1.358            1.383
+p1, cascode, m5, m1 (core B)  1.42        1.348            1.384
+m2 over R (core A)            1.14        1.237            1.243
+Follower sink (core A)        1.33        1.287            1.294
+N copy and cascode at x       1.48        1.414            1.424
+M copy                        1.30        1.328            1.242
+Output copy at 1.0 V          1.23        1.149            1.258
+Output cascode bias           1.35        1.363            1.367
+============================  ==========  ===============  ===============
 
-The tallest branch is the N copy's cascode at node x, which sits one output
-V_SG below vdd_f. Every branch fits 1.57 V (1.62 V less half the ripple) with
-at least 150 mV to spare, and the op bench at ss_cold prints a saturation
-margin of at least 150 mV on every device group.
+The hand estimate of the first row is for p1 alone, before the cascodes were
+added. The tallest branch is still the N copy's cascode at node x, which sits
+one output V_SG below vdd_f. Every branch fits 1.57 V (1.62 V less half the
+ripple) with at least 140 mV to spare. The margins bench (device reads, run
+with ``--schematic``) prints V_DS - V_DSsat of one unit of each group at
+ss_cold: at least 141 mV on every cascode and copy except p1 and p2 of both
+cores (50 to 54 mV) and the M copy (60 mV). Those three sit under a cascode,
+so their V_SD is set by the cascode's V_SG and does not fall with the supply.
 
 Design failures
 ---------------
@@ -155,3 +173,90 @@ Aggressor run over its CPU budget
   breakpoint, which is the likely cause. The bank now runs for 2.6 us, three tau_F of the slowest
   corner (0.85 us), and ``signoff sim signoff/varsub.toml aggressor --corner
   ss_cold_highvdd`` took 532 CPU-seconds.
+
+Supply slope of each core, found at its cause
+  The fourth attempt at line regulation went after each core's own slope
+  instead of its cancellation. Two ideal probes at ss_cold named the causes.
+  Holding m2's drain at a fixed 0.9 V with an ideal source, its current fed
+  back into the loop, left core A at 1.7%/V and core B at 1.8%/V. Holding p1's
+  V_SD at a fixed 0.5 V as well left both cores under 0.01%/V. So p1, whose
+  drain sits on the diode stack while p2's drain follows the supply, gave about
+  1.5%/V to each core, and m2's drain, which follows the supply through the
+  follower, gave core A 0.7%/V and core B (0.6/0.5 um) 2 to 3%/V.
+  The same probe showed the M copy's cascode bias collapsed at ss_cold: its
+  1/12 um diode needed 1.58 V of V_SG at 1.25 uA, which left vcp at 0.04 V and
+  its NMOS source in triode. That bias is gone.
+
+  The fix cascodes p1 and p2 with 10/0.35 um units gated by the mirror gate,
+  gives the M copy the same cascodes on pb, moves each follower into its own
+  p-well and lengthens core B's m2 to 1.2/1 um (which also halves its
+  threshold sigma). R_A and R_B were then shortened by 7% to centre Iref
+  again. Line bench at vload = 1.0, on the schematics:
+
+  ================  ==========  =========  =========  ===========  ===========
+  Corner            Iref %/V    core A     core B     N copy       M copy
+                                %/V        %/V        drift (mV)   drift (mV)
+  ================  ==========  =========  =========  ===========  ===========
+  tt                0.25        1.05       2.50       2.42         0.02
+  ss_cold           1.01        1.34       2.55       2.47         0.02
+  ff_hot            0.04        1.00       2.71       2.47         0.02
+  ff_hot_lowvdd     0.08        1.01       2.61       2.26         0.02
+  ss_cold_highvdd   1.15        1.47       2.82       2.80         0.02
+  ================  ==========  =========  =========  ===========  ===========
+
+  The line regulation row is met at every corner and both copies are inside
+  their drift budgets (4 mV and 20 mV). Neither core reaches the plan's 1%/V:
+  what is left is m2's drain, which still follows the supply. An NMOS cascode
+  on m2 gated from the diode stack would leave m2 under 0.15 V of V_DS at ss
+  and -40 C unless it sat in a p-well of its own too, so it was not added.
+
+Mirror gates lagging the supply at 1 MHz
+  With the followers' bodies on vss, pb moved 0.36 V relative to vdd for each
+  volt of ripple at 1 MHz at ss_cold, and the psrr bench read 4.2 dB. With the
+  bodies on the followers' sources it reads 19.4 to 21.2 dB over the corners
+  (psrr bench), and the gates move 0.57 to 2.1% of the ripple against the
+  plan's 0.2%. An AC probe at ss_cold put the rest at m2's drain: it moves
+  1.1% (core A) and 0.6% (core B) against vdd, because the drain's capacitance
+  to ground (about 60 fF of m2's drain junctions and overlap in core A) forms
+  a divider with the compensation capacitor to vdd, and the core loop has
+  little gain left at 1 MHz. Holding that to 0.2% would take about 28 pF in
+  core A and 45 pF in core B. Raising them to 8 pF and 20 pF, tried without
+  the zero resistors at tt, ss_cold and ff_hot_lowvdd, read 20.2 to 20.8 dB
+  and made the loop overshoot 19.3 to 23.2%, so the capacitors stay as they
+  are. The supply_rejection row is a
+  stretch row and stays missed.
+
+Cascoded core loop rang
+  After the cascodes and the follower p-wells went in, the loop bench read
+  26 to 29% overshoot on core B (limit 20%), because the follower's gain rose
+  from about 0.8 to 1. A zero resistor in series with each compensation
+  capacitor fixed it. Resistors of 3 and 2 kohm (A and B) gave 12 to 19%,
+  6 and 4 kohm gave 7 to 13%, and 12 and 8 kohm give 3.4 to 5.7% at every
+  corner (loop bench), with 1 to 2 dB less supply rejection at 1 MHz.
+
+Start-up released before the core loops held
+  In startup_fast at ss_cold, kick_n fell 1.2 us before the ramp ended, both
+  diode gates rose within 0.3 us to near their final voltage (na 0.61 V, nb 0.64 V)
+  and the pull-downs released the request 0.4 us later. The injected current
+  lifts the diodes at once, but the core loops need m2 to discharge the
+  compensation capacitor by about 0.6 V first, which takes about 1.6 us in core
+  B (14 pF at about 5 uA). After the release both diode gates sagged (nb to
+  0.48 V), core A was caught by a short second request 1.5 us later and core B
+  by a third 3 us later, and the output settled 7.0 us after the ramp. The
+  first release, with the same start-up, rose to about 8 uA near 14 us and
+  fell to zero before it settled for the same reason. The fix slows the
+  release (a 0.42/10 um inverter pull-up and 1 pF on kick_n) instead of
+  raising the release threshold, because the diode gates reach their final
+  voltage at once under injection and a threshold cannot tell a held core from
+  a kicked one. kick_n now rises over about 2 us after the release, the diode
+  gates never fall back, and startup_fast settles in 4.8 us at ss_cold and at
+  most 4.8 us at every corner (startup_fast, schematics).
+
+Trapezoidal ringing in the enable bench
+  After the cascodes went in, the enable bench at ff_hot read a settling time
+  of 40 us: the load current alternated between 10.90 and 11.03 uA at every
+  20 ns time step for the whole run after enable, around the operating point
+  of 10.97 uA. The same deck with ``.option method=gear`` reads 4.5 us with a
+  final value equal to the operating point at every corner, so the ringing is
+  the trapezoidal rule on the ideal load source, not the circuit. The enable
+  bench now integrates with gear.
