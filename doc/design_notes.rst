@@ -75,6 +75,68 @@ wide-swing cascoded PMOS mirror on vdd_f, which is filtered from vdd by
 (about 123 kohm) and held to vdd_f by C_F (2.5 pF) plus 2.9 pF of gate, so
 tau_F is 0.55 to 0.85 us over the corners.
 
+Block benches at the corners
+----------------------------
+
+Each drawn block has a bench that runs it alone. cores_block runs
+varsub_cores with its start-up, loads na, pa and pb with the same unit devices
+that the subtraction and output blocks hang on them, with their drains held
+where the whole circuit holds them at tt, then sweeps temperature from -40 to
+85 C and supply from 1.62 to 1.98 V. It prints I1 and I2 at the corner, their
+quadratic fits in temperature and their supply slopes. subtract_block drives
+varsub_subtract's gates from copies of the cores' own stages (four diode units
+fed with 5 uA on na, four cascoded PMOS units on pa carrying the same
+current, and four on pb carrying 4 uA),
+holds x 1.02 V below vdd where the output block's diode holds it at tt, and
+prints the effective N and M (the current at x for each input current) with
+linear fits in temperature. The Verilog-A model of the
+third release takes its parameters from these figures.
+
+Both benches were run once at each of the five corners of the specification,
+which include the two crossings (ss transistors with resistors and capacitors
+at their low limit and high supply, ff transistors with them at their high
+limit and low supply), on the extracted netlists: ``signoff sim
+signoff/varsub_cores.toml cores_block --corner CORNER`` and ``signoff sim
+signoff/varsub_subtract.toml subtract_block --corner CORNER``, on commit
+27a1250. Neither block stopped working or left its range at any corner, so no
+new row was added beyond the one that each block's configuration holds.
+
+================  ======  ======  ========  ========  ======  ======  ==========  ==========
+Corner            I1      I2      I1 slope  I2 slope  N       M       I1 fall     I2 fall
+                  (uA)    (uA)    (%/V)     (%/V)                     (ppm/K)     (ppm/K)
+================  ======  ======  ========  ========  ======  ======  ==========  ==========
+tt                4.779   4.488   1.05      2.49      3.889   2.000   1644        2986
+ss_cold           4.746   4.814   1.33      2.54      3.834   1.999   1641        2974
+ff_hot            4.992   4.302   0.99      2.69      3.920   2.000   1632        2990
+ff_hot_lowvdd     3.594   3.153   1.01      2.62      3.919   2.000   1731        3089
+ss_cold_highvdd   6.510   6.465   1.45      2.78      3.835   1.999   1554        2901
+================  ======  ======  ========  ========  ======  ======  ==========  ==========
+
+N and M are taken at the corner's temperature. Their linear fits hardly move
+with the corner: N is 3.884 to 3.888 at 0 C with a slope of 6.9e-4 per K
+(0.17% fit error), and M is 1.9995 with a slope of 0.8e-5 to 1.1e-5 per K. N
+sits 2.8% under 4 because the N copy's drain runs at about 0.24 V against about
+0.6 V on core A's m1, the error that the plan budgets (DR13) and that the model
+fits in temperature (DR19).
+
+Mismatch at the corners
+-----------------------
+
+``make mismatch-corners`` runs op with 50 fixed-seed mismatch samples at
+ss_cold and ff_hot, on the extracted netlists; its record is
+doc/mismatch_corners.txt. The sigma row runs at tt.
+
+==========  ==============  ===========  ===========
+Corner      Iref            I1           I2
+            sigma/mean      sigma/mean   sigma/mean
+==========  ==============  ===========  ===========
+ss_cold     3.19%           1.42%        2.08%
+ff_hot      2.22%           1.11%        2.15%
+==========  ==============  ===========  ===========
+
+The plan aims at 3.0%. The row's limit is 5%, and ss_cold is 0.19% over the
+plan's aim; see "Mismatch at ss_cold" under design failures.
+
 Headroom at ss and -40 C
 ------------------------
 
