@@ -124,18 +124,38 @@ Mismatch at the corners
 
 ``make mismatch-corners`` runs op with 50 fixed-seed mismatch samples at
 ss_cold and ff_hot, on the extracted netlists; its record is
-doc/mismatch_corners.txt. The sigma row runs at tt.
+doc/mismatch_corners.txt. The sigma row runs at tt; its figures below are
+from the 50 samples of the local ``signoff run signoff/varsub.toml`` on commit
+2d7c326, with I1 and I2 read from each sample's op log.
 
 ==========  ==============  ===========  ===========
 Corner      Iref            I1           I2
             sigma/mean      sigma/mean   sigma/mean
 ==========  ==============  ===========  ===========
+tt          2.57%           1.23%        2.05%
 ss_cold     3.19%           1.42%        2.08%
 ff_hot      2.22%           1.11%        2.15%
 ==========  ==============  ===========  ===========
 
-The plan aims at 3.0%. The row's limit is 5%, and ss_cold is 0.19% over the
-plan's aim; see "Mismatch at ss_cold" under design failures.
+The first release read 3.2% at tt. The row's limit is 5%. The plan aims at
+3.0%, which ss_cold misses by 0.19%; see "Mismatch at ss_cold" under design
+failures.
+
+Extraction
+----------
+
+Magic extracts a res_high_po strip with the length under its resistor marker,
+and each strip is drawn with that length equal to the schematic's, so the
+heads add no resistance. The extraction adds wiring capacitance only.
+``make extraction-shift`` runs op at tt with the load at 1.0 V on the
+schematics and on the extracted netlists (record in doc/extraction_shift.txt):
+both read 9.58655 uA, a shift of 0%. The local ``signoff run
+signoff/varsub.toml`` on commit 2d7c326, on the extracted netlists, read the
+same DC figures as the schematic runs of the repairs (Iref 7.71 to 12.15 uA,
+line regulation 0.02 to 1.15 %/V). The AC and transient figures moved: supply
+rejection at 1 MHz fell from 19.4 to 21.2 dB to 15.4 to 16.8 dB (see "Mirror
+gates lagging the supply at 1 MHz") and the aggressor deviation rose from
+0.10 to 0.35% (first release) to 0.27 to 0.68%.
 
 Headroom at ss and -40 C
 ------------------------
@@ -285,8 +305,15 @@ Mirror gates lagging the supply at 1 MHz
   core A and 45 pF in core B. Raising them to 8 pF and 20 pF, tried without
   the zero resistors at tt, ss_cold and ff_hot_lowvdd, read 20.2 to 20.8 dB
   and made the loop overshoot 19.3 to 23.2%, so the capacitors stay as they
-  are. The supply_rejection row is a
-  stretch row and stays missed.
+  are. The supply_rejection row is a stretch row and stays missed.
+
+  On the extracted netlists (local ``signoff run signoff/varsub.toml`` on
+  commit 2d7c326) the rejection at 1 MHz reads 15.4 to 16.8 dB, and the gates
+  move 1.1 to 3.6% of the ripple. The extracted netlist of varsub_cores gives
+  da about 8 fF to vss and 28 fF to ra and kick_a, and db about 6 fF to vss
+  and 7 fF to kick_b and rb, all nodes that stand still at 1 MHz. These add to
+  the divider with the compensation capacitor described above, which is the
+  likely cause; no probe was run to split the shares.
 
 Cascoded core loop rang
   After the cascodes and the follower p-wells went in, the loop bench read
@@ -322,3 +349,34 @@ Trapezoidal ringing in the enable bench
   final value equal to the operating point at every corner, so the ringing is
   the trapezoidal rule on the ideal load source, not the circuit. The enable
   bench now integrates with gear.
+
+Mismatch at ss_cold
+  With core B's m2 at 1.2/1 um, sigma/mean of Iref is 2.57% at tt but 3.19%
+  at ss_cold (``make mismatch-corners``), over the plan's 3.0%. Iref is the
+  difference of N*I1 and M*I2, which are about 2.2 and 1.1 times Iref, so
+  each core's error counts about twice, and at ss and -40 C the diodes and the
+  PMOS pair run deeper in weak inversion, where threshold mismatch weighs
+  most. Two larger m2 in core B were tried with op and 50 samples at ss_cold
+  on the schematics, 1.7/1.4 um and 2.4/2 um. They read 3.02% and 3.07%,
+  hardly lower (the rest of I2's sigma was not split by device), and both
+  moved core B's slope so far that the iref_over_temperature_min row left its
+  window. 1.2/1 um is kept. The sigma
+  row (5%, at tt) is met; the plan's 3.0% stays unmet at ss_cold.
+
+Aggressor run over its CPU budget on the extracted netlists
+  The first whole run on the extracted netlists (on commit 50beb59) took 617
+  to 684 s of wall time for the aggressor at four corners and more than 700 s
+  at ss_cold_highvdd, one ngspice thread each, against 425 to 528 s for the
+  first release on its schematics. The second release adds 24 cascode units
+  and the extraction adds wiring capacitance; which of them costs more was not
+  measured. Most of each time step goes to the bank: ten buffers of 44
+  transistors. Two changes that keep the bench were tried with the bank on
+  for 0.4 us: KLU cut the time by 15% at tt with the same figures, and gear
+  integration on top of KLU cut another 19% at ss_cold_highvdd and moved the
+  deviation by 0.05% of itself. Two that change the bench were dropped: one
+  buffer instance with m=10 read 12 mV of ripple, because ngspice did not
+  carry the multiplier into the cell's transistors, and five buffers with
+  5 pF each read 41 mV, because slower edges give less di/dt at the rail.
+  With KLU and gear, the local ``signoff run signoff/varsub.toml`` on commit
+  2d7c326 took 541 to 595 s a corner (ss_cold_highvdd the longest), under the
+  10-minute budget with little to spare.

@@ -5,12 +5,19 @@ The plan was reviewed before any design work by working concrete cases through
 it at the worst corner. Each finding below gives the failing case, its
 severity, the fix that the design took, and the test or run that covers it with
 that run's result. A second review of the plan added three more cases, listed
-after the first fifteen.
+after the first fifteen, and the review of the first release added DR16 to
+DR25, listed last.
 
-Results are from the CI run of 2026-12-25 (``signoff run
-signoff/varsub.toml`` on the schematics, five corners) unless another run is
-named. The headroom figures are from ``signoff sim signoff/varsub.toml
-headroom --corner ss_cold``, which no row reads.
+Results are from the local run of ``signoff run signoff/varsub.toml`` on
+commit 2d7c326 (2026-12-25, five corners), which simulates varsub_cores and
+varsub_subtract from their extracted layouts and varsub_startup and
+varsub_output from their schematics, unless another run is named. The drawn
+cells' own checks are from the local runs of ``signoff run
+signoff/varsub_cores.toml`` and ``signoff run signoff/varsub_subtract.toml``
+on the same commit. The headroom and margin figures are from ``signoff sim
+signoff/varsub.toml headroom --corner ss_cold`` and ``signoff sim
+signoff/varsub.toml margins --corner ss_cold --schematic``, which no row
+reads.
 
 First review
 ------------
@@ -30,9 +37,11 @@ First review
      - Serious
      - m2's drain drives the mirror gate through an NMOS source follower, and
        every branch has a PMOS source on top. m5 sits in its own p-well.
-     - op at ss_cold prints every saturation margin: the least is 153 mV
-       (N copy). The design notes hold the hand estimate and the headroom
-       bench's minimum supply of each branch (at most 1.414 V).
+     - The margins bench at ss_cold prints V_DS - V_DSsat of each group:
+       at least 141 mV on every cascode and copy, and 50 to 60 mV on p1, p2
+       and the M copy, whose V_SD their cascodes set. The design notes hold
+       the hand estimate and the headroom bench's minimum supply of each
+       branch (at most 1.424 V).
    * - DR2
      - With R_A of generic poly core A falls faster than core B, the wrong way
        round.
@@ -42,28 +51,28 @@ First review
        mostly res_high_po).
      - temp_sweep prints each core's fall beside tc_ppm, and ``make plots``
        draws N*I1, M*I2 and Iref against temperature. The tc row is met at
-       every corner, 74 to 101 ppm/C.
+       every corner, 112 to 139 ppm/C.
    * - DR3
      - The Iref spread over the corners reaches 7.5 and 13 uA.
      - Serious
      - Iref is centred between the two crossing corners, and both resistors
        are 2 um wide.
-     - The iref row is met at every corner, 7.67 to 12.32 uA.
+     - The iref row is met at every corner, 7.71 to 12.15 uA.
    * - DR4
      - A sizing that cancels at tt gives about 400 ppm/C at ff_hot_lowvdd.
      - Serious
      - The cores were sized against all five corners at once.
-     - The tc row is met at every corner, worst 101 ppm/C at ff_hot_lowvdd.
-       tc_typical reads 84 ppm/C.
+     - The tc row is met at every corner, worst 139 ppm/C at
+       ss_cold_highvdd. tc_typical reads 128 ppm/C.
    * - DR5
      - The output gate starts a full V_SG from its final value, so settling
        takes about 8 tau_F, 22 us at ss_cold with the plan's tau_F.
      - Serious
      - tau_F is 0.55 to 0.85 us over the corners, with the output gate
        capacitance included.
-     - startup_fast is met at every corner, worst 8.8 us at ss_cold.
+     - startup_fast is met at every corner, worst 4.8 us at ss_cold.
        startup_slow settles during the ramp (0 us). The enable_settle row
-       reads at most 8.8 us.
+       reads at most 7.4 us.
    * - DR6
      - The bank's current pulse slews the rail at 1.2e8 to 3.1e8 V/s, and
        the output cascode's capacitance to the rail alone takes 4 to 14%.
@@ -71,10 +80,12 @@ First review
      - The output mirror, its wells, C_F and its cascode bias run from vdd_f,
        filtered by 1.5 kohm of res_high_po and 20 pF of MIM. The aggressor
        bench reads raw points at 20 ps over the whole run.
-     - The aggressor_deviation row is met at every corner, 0.10 to 0.35%.
-       The ripple is 100.1 mV at tt, and the steepest rail slew is 5.0e7 to
-       1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F)
-       gives 0.11 to 0.35%, so the rectified shift has settled.
+     - The aggressor_deviation row is met at every corner, 0.27 to 0.68%.
+       The ripple is 99.6 mV at tt, and the steepest rail slew is 5.0e7 to
+       1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F), run
+       on the first release's schematics, gave 0.11 to 0.35% against 0.10
+       to 0.35% for three tau_F in that release, so the rectified shift had
+       settled; it has not been run on the extracted netlists.
    * - DR7
      - Five tau_F of a 2 us filter at 10 ps steps is 10 to 30 CPU-minutes a
        corner.
@@ -83,8 +94,9 @@ First review
        (0.85 us at ff_hot_lowvdd), at a uniform 20 ps step. The five tau_F
        record is ``make aggressor-long``, kept in doc/aggressor_long.txt.
      - Each run is one ngspice thread, so its wall time bounds its CPU
-       time. In the CI run the five runs took 425 to 528 s (ss_cold_highvdd
-       the longest), under 10 CPU-minutes each.
+       time. In the run the five runs took 541 to 595 s (ss_cold_highvdd
+       the longest), under 10 CPU-minutes each, with KLU and gear
+       integration (see the design notes).
    * - DR8
      - A settling time taken against the record's own end passes an output
        stuck at zero.
@@ -97,7 +109,7 @@ First review
      - The startup_dc limit equals ngspice's default reltol.
      - Minor
      - The two supply sweeps run at reltol 1e-5.
-     - The startup_dc row is met at every corner, at most 5.5e-8 %. signoff
+     - The startup_dc row is met at every corner, at most 1.7e-8 %. signoff
        notes that the deck's first operating point converged only through
        ngspice's transient fallback; the sweeps themselves converge.
    * - DR10
@@ -107,26 +119,27 @@ First review
      - The detector's two series pull-downs, gated by na and nb, hold node s
        near 10 mV once both cores run. With EN low, s is held low, so the
        injectors stay off.
-     - The supply_current row reads 56.5 uA at tt. The project row
-       disabled_current reads at most 0.009 uA at every corner.
+     - The supply_current row reads 59.8 uA at tt. The project row
+       disabled_current reads at most 0.0095 uA at every corner.
    * - DR11
      - EN toggling with the supply up is never simulated.
      - Minor
      - The enable bench turns EN off at 10 us and on at 30 us.
-     - The project row enable_settle is met at every corner, 4.8 to 8.8 us.
+     - The project row enable_settle is met at every corner, 4.5 to 7.4 us.
    * - DR12
      - An off PMOS on the filtered gate leaks through R_F at ff and 85 C.
      - Minor
      - The disable pull-up is on the diode side of R_F.
-     - The iref row at ff_hot reads 10.88 uA, and at ff_hot_lowvdd 7.67 uA.
+     - The iref row at ff_hot reads 10.97 uA, and at ff_hot_lowvdd 7.71 uA.
    * - DR13
      - The copies run at other drain voltages than their core devices.
      - Minor
      - The error is budgeted, not matched. The N copy's cascode holds its
        drain near 0.24 V against 0.57 V on m1.
-     - op prints each copy's V_DS beside its core's. The M copy's V_SD rises
-       with supply while core B's p2 falls, which adds about 1%/V to the line
-       regulation (see the design notes).
+     - op prints each copy's V_DS beside its core's. The line bench prints
+       the drift of each copy's difference to its core device over the
+       supply range: 2.3 to 2.8 mV for the N copy and at most 0.03 mV for
+       the M copy (see DR21).
    * - DR14
      - The device table's current density was misstated.
      - Minor
@@ -137,8 +150,9 @@ First review
        ring or oscillate.
      - Serious
      - A MIM capacitor from m2's drain to vdd compensates each loop (4 pF in
-       core A, 14 pF in core B).
-     - The loop_stability row is met at every corner, 8.2 to 12.5%.
+       core A, 14 pF in core B), with a zero resistor in series (12 kohm and
+       8 kohm) since the cascodes went in (DR16).
+     - The loop_stability row is met at every corner, 3.5 to 5.7%.
 
 Second review
 -------------
@@ -158,7 +172,7 @@ Second review
      - Project rows iref_over_temperature_min and _max read the lowest and
        highest Iref of temp_sweep at every corner and both loads. Iref was
        recentred between those extremes.
-     - Both rows are met, 7.57 uA at ff_hot_lowvdd and 12.43 uA at
+     - Both rows are met, 7.71 uA at ff_hot_lowvdd and 12.26 uA at
        ss_cold_highvdd.
    * - 2
      - An overshoot taken against the settled change of a gate inside the
@@ -168,8 +182,8 @@ Second review
        value on the side opposite the first peak, over that first peak, read
        on each core's mirror gate.
      - pytest: test_overshoot_damped_cosine and
-       test_overshoot_analytic_values pass. The loop_stability row reads 8.2
-       to 12.5%.
+       test_overshoot_analytic_values pass. The loop_stability row reads 3.5
+       to 5.7%.
    * - 3
      - R_A and R_B are different poly materials, but every corner moves them
        together, which hides the subtraction's worst error.
@@ -178,4 +192,110 @@ Second review
        limits, taken from the kit's high and low resistor corners, with
        typical transistors.
      - Project rows iref_materials_high_low and iref_materials_low_high are
-       met, 8.17 and 11.69 uA.
+       met, 8.14 and 11.76 uA.
+
+Review of the first release
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR16
+     - Line regulation was 2.61 %/V at ss_cold (limit 2). Each core moved
+       2.6 and 4.7 %/V, and the subtraction cancelled them through the
+       channel-length modulation of core B's 0.6/0.5 um m2.
+     - Serious
+     - Each core's slope was lowered at its cause: p1 and p2 are cascoded by
+       10/0.35 um units on the mirror gate, each follower sits in its own
+       p-well, core B's m2 is 1.2/1 um, and the M copy has the same
+       cascodes as p2.
+     - The line_regulation row is met at every corner, 0.02 to 1.15 %/V.
+       The line bench prints core A at 1.00 to 1.47 %/V and core B at 2.50
+       to 2.82 %/V, so the plan's 1 %/V for each core is not reached; the
+       design notes give what is left (m2's drain).
+   * - DR17
+     - Supply rejection at 1 MHz was 4.2 dB at ss_cold: the followers'
+       bodies on vss let the mirror gates lag vdd by 0.36 and 0.11 V for
+       each volt.
+     - Serious
+     - The followers' bodies are on their sources. The filter stays as
+       built (DR24).
+     - The supply_rejection stretch row is missed: 15.4 to 16.8 dB on the
+       extracted netlists (19.4 to 21.2 dB on the schematics, ``signoff sim
+       signoff/varsub.toml psrr`` at each corner before the cells were
+       drawn). The psrr bench prints 1 kHz to 100 MHz: 37.6 to 59.6 dB at
+       1 kHz, 18.5 to 23.3 dB at 100 MHz. Listed in signoff/pending.
+   * - DR18
+     - half_m_copy patched only varsub_subtract's netlist, which signoff no
+       longer simulates once the cell is drawn.
+     - Serious
+     - The patch now changes the netlist and the layout script together,
+       and the fault's build command rebuilds the GDS.
+     - The faults check of the run: half_m_copy is caught by the
+       iref_typical row, which reads 14.07 uA at tt against 7.5 to 12.5.
+   * - DR19
+     - A constant N in the model is 2.5 to 4% wrong at the temperature
+       ends.
+     - Serious
+     - subtract_block sweeps varsub_subtract over -40 to 85 C and prints N
+       and M with linear fits in temperature for the model of the third
+       release.
+     - subtract_block at the five corners (design notes, "Block benches at
+       the corners"): N 3.83 to 3.92 with a slope of 6.9e-4 per K, fit error
+       0.17%. The model_temperature row is not built yet and is listed in
+       signoff/pending.
+   * - DR20
+     - Iref over temperature had 1% of margin at the crossing corners, and
+       extraction lengthens each res_high_po by its heads.
+     - Serious
+     - Each resistor is drawn so that the length that Magic extracts equals
+       the schematic's, and Iref was centred again after the repairs.
+     - The iref row is met at 7.71 to 12.15 uA, and
+       iref_over_temperature_min and _max at 7.71 and 12.26 uA, on the
+       extracted netlists. ``make extraction-shift`` (op at tt, record in
+       doc/extraction_shift.txt): 9.58655 uA on both, a shift of 0%.
+   * - DR21
+     - A 50 mV allowance on each copy's drain voltage is 3.7 %/V.
+     - Minor
+     - The budget is 4 mV of drift for the N copy and 20 mV for the M copy
+       over 1.62 to 1.98 V.
+     - The line bench prints drift_n_mv at 2.26 to 2.80 mV and drift_m_mv at
+       0.018 to 0.024 mV, inside both budgets at every corner.
+   * - DR22
+     - A mirror gate within 0.5% of the ripple still gives about 27 dB.
+     - Minor
+     - The aim is 0.2% at 1 MHz.
+     - Not reached: the psrr bench prints gate_a_pct and gate_b_pct at 1.1
+       to 3.6% on the extracted netlists (0.57 to 2.1% on the schematics).
+       The design notes give the cause at m2's drain.
+   * - DR23
+     - A missing contact is no layout fault.
+     - Minor
+     - The layout fault ncopy_drain_via leaves out the via from one N-copy
+       unit's drain to ns, which changes connectivity.
+     - The faults check of ``signoff run signoff/varsub_subtract.toml``:
+       caught by LVS, which finds one N-copy unit with its drain on a net of
+       its own. That run ends SIGNOFF PASS.
+   * - DR24
+     - A longer output filter would push the aggressor run past its CPU
+       budget.
+     - Minor
+     - tau_F stays as built.
+     - The aggressor run took 541 to 595 s a corner in the run (one thread
+       each, wall time bounding CPU time), under the 10-minute budget.
+   * - DR25
+     - At ss_cold the start-up released, the output rose to about 8 uA and
+       fell back to zero before it settled.
+     - Minor
+     - The release is slowed (a 0.42/10 um inverter pull-up and 1 pF on
+       kick_n), so the injectors hand over while the core loops take hold.
+     - startup_fast at ss_cold saves kick_n, na and nb: na peaks at 0.70 V
+       0.2 us after the ramp and settles at 0.64 V, nb rises without a
+       dip, and the output rises once and settles 4.81 us after the ramp.
+       The startup_fast row is met at every corner, at most 4.81 us.
