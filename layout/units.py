@@ -92,6 +92,33 @@ def read_subcircuit(path, cell):
     return elements
 
 
+@dataclasses.dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: int
+    l: int
+    dummy: bool = False
+
+    @property
+    def kind(self):
+        return "nfet" if "nfet" in self.model else "pfet"
+
+
+def transistors(elements):
+    """The transistors among a subcircuit's elements, with sizes in nm."""
+    found = {}
+    for name, element in elements.items():
+        if "fet" in element.model:
+            found[name] = Device(name, *element.nets, element.model, nm(float(element.params["w"])),
+                                 nm(float(element.params["l"])))
+    return found
+
+
 def snap(value):
     return value // GRID * GRID
 
@@ -482,3 +509,11 @@ def isolated_wells(canvas, inners):
         canvas.box("nwell", Box(x1, span.y1, x2, span.y2))
     guard = ring(canvas, "n", span.grown(300), fill=False)
     return IsolatedBlock(guard, well_taps, outer)
+
+
+def write_gds(layout, top, output, root):
+    """Write the layout to output and say its size."""
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.dbbox()
+    print(f"wrote {output.relative_to(root)}: {box.width():.2f} x {box.height():.2f} um")

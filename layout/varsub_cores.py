@@ -1,13 +1,12 @@
 # Varsub core pair layout
 
 import collections
-import dataclasses
 import pathlib
 
 import klayout.db as db
 
 import units
-from units import Box, nm
+from units import Box, Device, nm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "varsub_cores"
@@ -66,32 +65,6 @@ TRACKS = {
     "lower": ["vdd", "q1a", "q2a", "q1b", "q2b", "kick_b", "db"],
     "upper": ["vdd", "q1a", "q2a", "q1b", "q2b", "kick_a", "da"],
 }
-
-
-@dataclasses.dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    w: int
-    l: int
-    dummy: bool = False
-
-    @property
-    def kind(self):
-        return "nfet" if "nfet" in self.model else "pfet"
-
-
-def transistors(elements):
-    found = {}
-    for name, element in elements.items():
-        if "fet" in element.model:
-            found[name] = Device(name, *element.nets, element.model, nm(float(element.params["w"])),
-                                 nm(float(element.params["l"])))
-    return found
 
 
 class Level:
@@ -286,7 +259,7 @@ def extend_pad(canvas, pad, y):
 
 def build():
     elements = units.read_subcircuit(SCHEMATIC, CELL)
-    schematic = transistors(elements)
+    schematic = units.transistors(elements)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
@@ -478,10 +451,7 @@ def build():
         raise SystemExit(f"nets with no trunk to label: {missing}")
     print("trunks: " + ", ".join(f"{net} at {x / 1000:g} um" for net, x in sorted(trunks.x.items(), key=lambda item: item[1])))
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    box = top.dbbox()
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um")
+    units.write_gds(layout, top, OUTPUT, ROOT)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import pathlib
 import klayout.db as db
 
 import units
-from units import Box, nm
+from units import Box, Device, nm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "varsub_subtract"
@@ -47,42 +47,6 @@ PMOS_ROWS = [
     Row("m_copy", "pfet", ["dummy", *names("xm", 1, 4), "xbn_p", *names("xm", 5, 8), "dummy"], ("vdd", "ps", "vcn"),
         bottom_gates=("xbn_p",)),
 ]
-
-
-@dataclasses.dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    w: int
-    l: int
-    dummy: bool = False
-
-
-def read_schematic(path, cell):
-    """The transistors of one subcircuit, by instance name, with sizes in nm."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    devices, inside = {}, False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] in "xm":
-            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            devices[words[0]] = Device(words[0], *words[1:6], nm(float(values["w"])), nm(float(values["l"])))
-    return devices
 
 
 # Placement
@@ -215,7 +179,7 @@ def choose_trunks(intervals):
 
 
 def build():
-    schematic = read_schematic(SCHEMATIC, CELL)
+    schematic = units.transistors(units.read_subcircuit(SCHEMATIC, CELL))
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
@@ -306,10 +270,7 @@ def build():
     canvas.label("met1", "vss", 0, p_ring.sides["bottom"].cy)
     canvas.label("met1", "vdd", 0, n_ring.sides["top"].cy)
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    box = top.dbbox()
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um")
+    units.write_gds(layout, top, OUTPUT, ROOT)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,9 @@ if str(ROOT) not in sys.path:
 from varsub import blocks  # noqa: E402
 from varsub.measure import MeasureError  # noqa: E402
 
+import wrdata  # noqa: E402
+from wrdata import figures_of  # noqa: E402
+
 UA = 1e-6
 
 # Discrete orthogonal polynomials on five equally spaced points
@@ -26,21 +29,8 @@ SQUARE = np.array([2.0, -1.0, -2.0, -1.0, 2.0])
 # Helpers
 
 def write_record(path, names, *columns):
-    """Write columns the way ngspice wrdata does with wr_vecnames set."""
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    for row in zip(*columns):
-        lines.append(" ".join(f"{value: .10e}" for value in row) + " ")
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def figures_of(text):
-    figures = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return figures
+    """Write columns with ten digits, as the block benches' records need."""
+    return wrdata.write_record(path, names, *columns, digits=10)
 
 
 def run_cli(*args, folder, temp=None, vdd=None):

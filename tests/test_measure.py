@@ -15,6 +15,8 @@ if str(ROOT) not in sys.path:
 
 from varsub import measure  # noqa: E402
 
+from wrdata import figures_of, write_record  # noqa: E402
+
 UA = 1e-6
 US = 1e-6
 NS = 1e-9
@@ -22,27 +24,9 @@ NS = 1e-9
 
 # Helpers
 
-def write_record(path, names, *columns):
-    """Write columns the way ngspice wrdata does with wr_vecnames set."""
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    for row in zip(*columns):
-        lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def write_single(path, value):
     path.write_text(f" a               i(vout)        \n 1.00000000e+00 {value: .8e} \n")
     return path
-
-
-def figures_of(text):
-    figures = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return figures
 
 
 def run_cli(*args, folder=None, cwd=ROOT):

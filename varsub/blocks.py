@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from varsub.measure import MeasureError, is_numbers, naming, number, read_table, report, resolve
+from varsub.measure import (MeasureError, fraction, is_numbers, naming, number, read_table, report, resolve,
+                            run_command)
 
 REFERENCE_TEMP = 27.0
 SCALE_END = 1e-6
@@ -165,13 +166,6 @@ def run_subtract(args):
     report(figures)
 
 
-def fraction(text):
-    value = number(text)
-    if not 0 < value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not between 0 and 1")
-    return value
-
-
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m varsub.blocks",
@@ -202,14 +196,7 @@ def build_parser():
 
 
 def main(argv=None):
-    args = build_parser().parse_args(argv)
-    try:
-        args.run(args)
-    except MeasureError as error:
-        sys.stdout.flush()
-        print(f"varsub.blocks {args.command}: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return run_command(build_parser(), argv, "varsub.blocks")
 
 
 if __name__ == "__main__":

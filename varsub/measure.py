@@ -509,15 +509,20 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
+def run_command(parser, argv, program):
+    """Run the subcommand that argv names; a MeasureError is reported and returns 2."""
+    args = parser.parse_args(argv)
     try:
         args.run(args)
     except MeasureError as error:
         sys.stdout.flush()
-        print(f"varsub.measure {args.command}: {error}", file=sys.stderr)
+        print(f"{program} {args.command}: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def main(argv=None):
+    return run_command(build_parser(), argv, "varsub.measure")
 
 
 if __name__ == "__main__":
