@@ -82,10 +82,10 @@ First review
        bench reads raw points at 20 ps over the whole run.
      - The aggressor_deviation row is met at every corner, 0.27 to 0.68%.
        The ripple is 99.6 mV at tt, and the steepest rail slew is 5.0e7 to
-       1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F), run
-       on the first release's schematics, gave 0.11 to 0.35% against 0.10
-       to 0.35% for three tau_F in that release, so the rectified shift had
-       settled; it has not been run on the extracted netlists.
+       1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F,
+       run on the extracted netlists of commit 1699e61, record in
+       doc/aggressor_long.txt) gives 0.27 to 0.68%, the same as three tau_F,
+       so the rectified shift has settled.
    * - DR7
      - Five tau_F of a 2 us filter at 10 ps steps is 10 to 30 CPU-minutes a
        corner.

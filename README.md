@@ -135,4 +135,6 @@ The aggressor bench is the longest run. It holds the time step to 20 ps over
 output filter). With KLU and gear integration it took 541 to 595 s at the
 five corners in the local run on commit 2d7c326, one ngspice thread each.
 `make aggressor-long` runs the bank for five tau_F at every corner and keeps
-its record, failures included, in `doc/aggressor_long.txt`.
+its record, failures included, in `doc/aggressor_long.txt`. Its last run, on
+the extracted netlists of commit 1699e61, reads a deviation of 0.27 to 0.68%,
+the same as the three tau_F of the CI bench.
