@@ -378,5 +378,6 @@ Aggressor run over its CPU budget on the extracted netlists
   carry the multiplier into the cell's transistors, and five buffers with
   5 pF each read 41 mV, because slower edges give less di/dt at the rail.
   With KLU and gear, the local ``signoff run signoff/varsub.toml`` on commit
-  2d7c326 took 541 to 595 s a corner (ss_cold_highvdd the longest), under the
-  10-minute budget with little to spare.
+  2d7c326 took 541 to 595 s a corner (ss_cold_highvdd the longest), and the
+  CI run on commit 089eb14 (.ci/run on a clean clone, wall time 744 s) 522 to
+  545 s, under the 10-minute budget with little to spare.

@@ -288,7 +288,8 @@ Review of the first release
      - Minor
      - tau_F stays as built.
      - The aggressor run took 541 to 595 s a corner in the run (one thread
-       each, wall time bounding CPU time), under the 10-minute budget.
+       each, wall time bounding CPU time), and 522 to 545 s in the CI run on
+       commit 089eb14, under the 10-minute budget.
    * - DR25
      - At ss_cold the start-up released, the output rose to about 8 uA and
        fell back to zero before it settled.

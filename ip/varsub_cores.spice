@@ -59,7 +59,7 @@ xa_s1 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=2
 xa_s2 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_s3 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_s4 pa na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_rz da za vss sky130_fd_pr__res_high_po w=2 l=73.8 $ 12 kohm zero against the mirror gate pole; without it the cascoded loop overshot 22%
+xa_rz da za vss sky130_fd_pr__res_high_po w=2 l=73.8 $ 12 kohm zero against the mirror gate pole; without the zeros the cascoded loops overshot 26 to 29%
 xa_cc za vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF dominant pole at m2's drain, twice the mirror gate load
 
 * core B bottom diode, copied by the start-up only

@@ -19,7 +19,7 @@ xdn_b dn nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=4
 xoff s en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to beat the 0.25 uA pull-up
 
 * invert the kick request
-xreq_p kick_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so kick_n rises over about 1 us and the injectors hand over to the core loops gradually
+xreq_p kick_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so kick_n rises over about 2 us and the injectors hand over to the core loops gradually
 xc_kick kick_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds kick_n low through the supply ramp and slows the release
 xreq_n kick_n s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
