@@ -2,7 +2,7 @@
 
 .include ip/varsub.spice
 
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} ac 1
 xcores vdd 0 vdd en_b kick_a kick_b pa na pb nb varsub_cores
 xstartup vdd 0 vdd en_b na nb kick_a kick_b varsub_startup
 
@@ -74,7 +74,7 @@ vmeter_b eb db 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vmeter_a#branch vmeter_b#branch
+save vmeter_a#branch vmeter_b#branch vload_ncopy#branch vload_x#branch
 
 * sweep the die from -40 to 85 C at the corner supply
 dc temp -40 85 1
@@ -87,6 +87,15 @@ dc vsup 1.62 1.98 0.005
 let i1 = i(vmeter_a)
 let i2 = i(vmeter_b)
 wrdata cores_supply.dat i1 i2
+
+* ripple of the subtraction's output for 1 V on the supply
+* The N copy sinks from x and the M copy sources into it, so the difference of the two
+* load currents is the ripple that the output mirror sees.
+ac dec 10 1e3 1e7
+let ripple = i(vload_x) - i(vload_ncopy)
+let ripple_re = real(ripple)
+let ripple_im = imag(ripple)
+wrdata cores_ac.dat ripple_re ripple_im
 .endc
 
 .end

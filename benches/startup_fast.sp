@@ -22,11 +22,12 @@ tran 20n 51u
 let iout = i(vload)
 wrdata startup_fast.dat iout
 
-* start-up request and both diode gates, for reading the release
+* supply, start-up request and both diode gates, for reading the release
+let supply = v(vdd)
 let kick_n = v(xdut.xstartup.kick_n)
 let na = v(xdut.na)
 let nb = v(xdut.nb)
-wrdata startup_fast_nodes.dat kick_n na nb iout
+wrdata startup_fast_nodes.dat supply kick_n na nb iout
 .endc
 
 .end

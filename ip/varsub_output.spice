@@ -64,7 +64,7 @@ xr_f1 x filter1 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30 $ 4 x 30 um at 0.35 
 xr_f2 filter1 filter2 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
 xr_f3 filter2 filter3 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
 xr_f4 filter3 out_gate vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
-xc_f out_gate vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF plus 2.9 pF of copy gates gives tau_F near 0.68 us at tt
+xc_f out_gate vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF plus 2.9 pF of copy gates gives tau_F near 0.71 us at tt (output_block)
 
 * Bias the cascodes from na
 xbias_top bias_mid cascode vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode half of the self-cascode, sets about 0.18 V across the mirror units at ss_cold

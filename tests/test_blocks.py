@@ -84,6 +84,21 @@ def subtract_records(folder, temp=None, n_eff=None, m_eff=None, i1=5 * UA, i2=4 
     write_record(folder / "subtract_both.dat", names, temp, i1_column, np.full_like(temp, i2), ix_both)
 
 
+def output_records(folder, temp=None, gain=None, ix=9.6 * UA, tau=0.68e-6, low_gain=1.0):
+    if temp is None:
+        temp = np.arange(-40.0, 86.0)
+    if gain is None:
+        gain = 0.98 + 2e-4 * (temp - 27.0)
+    ix_column = np.full_like(temp, ix)
+    write_record(folder / "output_temp.dat", ["temp-sweep", "ix", "iout"], temp, ix_column, gain * ix_column)
+    frequency = np.logspace(3, 8, 101)
+    write_record(folder / "output_ac.dat", ["frequency", "gain_mag"], frequency, single_pole(frequency, tau, low_gain))
+
+
+def single_pole(frequency, tau, low_gain=1.0):
+    return low_gain * np.abs(1 / (1 + 2j * np.pi * frequency * tau))
+
+
 # Cores
 
 def test_core_fit_known_answer():
@@ -205,12 +220,82 @@ def test_swapped_subtract_files_fail(tmp_path):
     assert " = " not in result.stdout
 
 
+# Output mirror
+
+def test_gain_fit_known_answer():
+    temp = np.arange(-40.0, 86.0)
+    ix = np.full_like(temp, 9.6 * UA)
+    iout = (0.98 + 2e-4 * (temp - 27.0)) * ix
+    figures = blocks.gain_figures(temp, ix, iout, 85.0)
+    assert figures["gain0"] == pytest.approx(0.98, rel=1e-6)
+    assert figures["gain1_per_c"] == pytest.approx(2e-4, rel=1e-6)
+    assert figures["gain_eff"] == pytest.approx(0.98 + 2e-4 * 58, rel=1e-6)
+    assert figures["gain_fit_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_fit_error_is_the_largest_residual():
+    # Residuals of 2.6 and -2.2 thousandths against 0.98 - 0.002 at 27 C
+    temp = 27.0 + 30.0 * np.arange(-2, 3)
+    ix = np.full_like(temp, 9.6 * UA)
+    iout = (0.98 + 2e-4 * (temp - 27.0) + 0.001 * (SQUARE + 0.5 * CUBIC)) * ix
+    figures = blocks.gain_figures(temp, ix, iout, 27.0)
+    assert figures["gain_fit_error_pct"] == pytest.approx(0.0026 / 0.978 * 100, rel=1e-6)
+    assert figures["gain1_per_c"] == pytest.approx(2e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau", [0.68e-6, 0.2e-6, 3e-6])
+def test_single_pole_time_constant(tau):
+    frequency = np.logspace(3, 8, 101)
+    figures = blocks.pole_figures(frequency, single_pole(frequency, tau, 0.98))
+    assert figures["tau_f_us"] == pytest.approx(tau * 1e6, rel=0.01)
+    assert figures["f3db_khz"] == pytest.approx(1 / (2 * np.pi * tau) / 1e3, rel=0.01)
+
+
+def test_gain_that_never_falls_3db_raises():
+    frequency = np.logspace(3, 8, 101)
+    magnitude = 0.75 + 0.25 * single_pole(frequency, 0.68e-6)
+    with pytest.raises(MeasureError, match="never falls to"):
+        blocks.pole_figures(frequency, magnitude)
+
+
+def test_pole_less_than_a_decade_above_the_first_point_raises():
+    frequency = np.logspace(5, 8, 61)
+    with pytest.raises(MeasureError, match="less than a decade below the -3 dB point"):
+        blocks.pole_figures(frequency, single_pole(frequency, 0.68e-6))
+
+
+def test_falling_frequency_scale_raises():
+    frequency = np.logspace(8, 3, 101)
+    with pytest.raises(MeasureError, match="scale frequency must be rising"):
+        blocks.pole_figures(frequency, single_pole(frequency, 0.68e-6))
+
+
+def test_output_cli_known_answer(tmp_path):
+    output_records(tmp_path)
+    result = run_cli("output", "output_temp.dat", "output_ac.dat", folder=tmp_path, temp=-40)
+    assert result.returncode == 0, result.stderr
+    assert "corner temperature -40 C from SIGNOFF_TEMP" in result.stdout
+    figures = figures_of(result.stdout)
+    assert figures["gain_eff"] == pytest.approx(0.98 - 0.0134, rel=1e-6)
+    assert figures["gain_eff_27c"] == pytest.approx(0.98, rel=1e-6)
+    assert figures["gain0"] == pytest.approx(0.98, rel=1e-6)
+    assert figures["gain1_per_c"] == pytest.approx(2e-4, rel=1e-5)
+    assert figures["gain_fit_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["tau_f_us"] == pytest.approx(0.68, rel=0.01)
+    assert figures["f3db_khz"] == pytest.approx(1 / (2 * np.pi * 0.68e-6) / 1e3, rel=0.01)
+    assert len(figures) == 7
+
+
 # Bad records through the command line
 
 GOOD_TEMP = " temp-sweep i1 i2\n -4.0e+01 4.9e-06 4.7e-06\n 2.7e+01 4.5e-06 3.9e-06\n 8.5e+01 4.1e-06 3.1e-06\n"
 GOOD_SUPPLY = " v-sweep i1 i2\n 1.62 4.48e-06 3.87e-06\n 1.8 4.5e-06 3.9e-06\n 1.98 4.52e-06 3.93e-06\n"
 CORES = ["cores", "cores_temp.dat", "cores_supply.dat"]
 SUBTRACT = ["subtract", "subtract_n.dat", "subtract_both.dat"]
+OUTPUT = ["output", "output_temp.dat", "output_ac.dat"]
+GOOD_OUTPUT_TEMP = " temp-sweep ix iout\n -4.0e+01 9.6e-06 9.4e-06\n 2.7e+01 9.6e-06 9.41e-06\n 8.5e+01 9.6e-06 9.42e-06\n"
+GOOD_OUTPUT_AC = (" frequency gain_mag\n 1.0e+03 0.98\n 1.0e+04 0.979\n 1.0e+05 0.9\n"
+                  " 1.0e+06 0.2\n 1.0e+07 0.02\n")
 
 BAD_INPUTS = [
     ("missing_supply_file", {"cores_temp.dat": GOOD_TEMP}, CORES, "cores_supply.dat: no such file"),
@@ -241,6 +326,24 @@ BAD_INPUTS = [
      {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
       "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.9e-5\n 27 5e-6 4e-6 1.94e-5\n 85 5e-6 4e-6 1.96e-5\n"},
      SUBTRACT, "effective M is 0 at point 1, not above 0"),
+    ("missing_output_ac_file", {"output_temp.dat": GOOD_OUTPUT_TEMP}, OUTPUT, "output_ac.dat: no such file"),
+    ("garbled_output_line", {"output_temp.dat": GOOD_OUTPUT_TEMP + " 9.0e+01 9.6e-06 9.4e-0.6\n",
+                             "output_ac.dat": GOOD_OUTPUT_AC}, OUTPUT, "output_temp.dat: line 5 is not all numbers"),
+    ("missing_gain_column", {"output_temp.dat": GOOD_OUTPUT_TEMP,
+                             "output_ac.dat": GOOD_OUTPUT_AC.replace(" gain_mag", "")}, OUTPUT,
+     "output_ac.dat: header has 1 columns"),
+    ("reversed_input_current", {"output_temp.dat": GOOD_OUTPUT_TEMP.replace(" 9.6e-06", " -9.6e-06"),
+                                "output_ac.dat": GOOD_OUTPUT_AC}, OUTPUT,
+     "output_temp.dat: input current ix is -9.6e-06 at point 1, not above 0"),
+    ("dead_output", {"output_temp.dat": GOOD_OUTPUT_TEMP.replace("9.41e-06", "0"),
+                     "output_ac.dat": GOOD_OUTPUT_AC}, OUTPUT,
+     "output_temp.dat: output current iout is 0 at point 2, not above 0"),
+    ("gain_never_falls_3db", {"output_temp.dat": GOOD_OUTPUT_TEMP,
+                              "output_ac.dat": GOOD_OUTPUT_AC.replace(" 0.2\n", " 0.8\n").replace(" 0.02\n", " 0.75\n")},
+     OUTPUT, "output_ac.dat: gain never falls to 0.693 (-3 dB from 0.98)"),
+    ("falling_frequency", {"output_temp.dat": GOOD_OUTPUT_TEMP,
+                           "output_ac.dat": " frequency gain_mag\n 1e+07 0.02\n 1e+06 0.2\n 1e+05 0.9\n"},
+     OUTPUT, "output_ac.dat: scale frequency must be rising at every point"),
 ]
 
 
@@ -276,3 +379,56 @@ def test_core_sweeps_that_disagree_raise():
     supply = core_current(27.0, vdd, 4.5, -0.007, 0.0, 0.12) * 1.01
     with pytest.raises(MeasureError, match="the sweeps disagree"):
         blocks.core_figures("i1", temp, core_current(temp, 1.8, 4.5, -0.007, 0.0, 0.12), vdd, supply, 27.0, 1.8, 1e-3)
+
+
+# Supply coupling
+
+COUPLING_FREQUENCY = np.logspace(3, 7, 41)
+
+
+def coupling_record(path, slope, capacitance, frequency=COUPLING_FREQUENCY):
+    ripple = slope + 1j * 2 * np.pi * frequency * capacitance
+    return write_record(path, ["frequency", "ripple_re", "ripple_im"], frequency, ripple.real, ripple.imag)
+
+
+@pytest.mark.parametrize("capacitance", [1.05e-12, -1.05e-12])
+def test_coupling_known_answer_keeps_its_sign(capacitance):
+    ripple = 0.2 * UA + 1j * 2 * np.pi * COUPLING_FREQUENCY * capacitance
+    figures = blocks.coupling_figures(COUPLING_FREQUENCY, ripple.real, ripple.imag, (1e4, 1e5))
+    assert figures["coupling_pf"] == pytest.approx(capacitance * 1e12, rel=1e-9)
+    assert figures["coupling_fit_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["ripple_low_ua_per_v"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_coupling_fit_error_is_the_largest_residual():
+    ripple_im = 2 * np.pi * COUPLING_FREQUENCY * 1e-12
+    band = (COUPLING_FREQUENCY >= 1e4 * (1 - 1e-9)) & (COUPLING_FREQUENCY <= 1e5 * (1 + 1e-9))
+    bent = ripple_im.copy()
+    bent[np.flatnonzero(band)[0]] *= 1.1
+    figures = blocks.coupling_figures(COUPLING_FREQUENCY, np.zeros_like(bent), bent, (1e4, 1e5))
+    assert 9.0 < figures["coupling_fit_error_pct"] < 11.0
+
+
+def test_coupling_band_outside_the_record_fails():
+    with pytest.raises(MeasureError, match="not the band"):
+        blocks.coupling_figures(COUPLING_FREQUENCY, COUPLING_FREQUENCY * 0, COUPLING_FREQUENCY, (100.0, 1e4))
+
+
+def test_coupling_cli_known_answer(tmp_path):
+    coupling_record(tmp_path / "cores_ac.dat", 0.3 * UA, 0.9e-12)
+    result = run_cli("coupling", "cores_ac.dat", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["coupling_pf"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["ripple_low_ua_per_v"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_coupling_cli_missing_and_garbled_records_fail(tmp_path):
+    result = run_cli("coupling", "cores_ac.dat", folder=tmp_path)
+    assert result.returncode == 2
+    assert "cores_ac.dat: no such file" in result.stderr
+    path = coupling_record(tmp_path / "cores_ac.dat", 0.3 * UA, 0.9e-12)
+    path.write_text(path.read_text() + " 2.0e+07 1.0e-07 x\n")
+    result = run_cli("coupling", "cores_ac.dat", folder=tmp_path)
+    assert result.returncode == 2
+    assert "cores_ac.dat: line 43 is not all numbers" in result.stderr

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from varsub.measure import (MeasureError, fraction, is_numbers, naming, number, read_table, report, resolve,
-                            run_command)
+from varsub.measure import (MeasureError, check_scale, fraction, is_numbers, naming, number, read_table, report,
+                            resolve, run_command)
 
 REFERENCE_TEMP = 27.0
 SCALE_END = 1e-6
@@ -116,8 +116,8 @@ def effective_ratios(copy_n, copy_both):
     return temp, n_eff, m_eff
 
 
-def ratio_figures(name, temp, ratio, corner_temp):
-    with naming(f"effective {name.upper()}"):
+def ratio_figures(name, temp, ratio, corner_temp, what=None):
+    with naming(what or f"effective {name.upper()}"):
         at_corner = value_at(temp, ratio, corner_temp, "corner temperature", "C")
         nominal = value_at(temp, ratio, REFERENCE_TEMP, "reference temperature", "C")
     (offset, slope), error = polynomial_fit(temp, ratio, REFERENCE_TEMP, 1)
@@ -127,6 +127,76 @@ def ratio_figures(name, temp, ratio, corner_temp):
         f"{name}0": offset,
         f"{name}1_per_c": slope,
         f"{name}_fit_error_pct": error / nominal * 100,
+    }
+
+
+# Output mirror
+
+def gain_figures(temp, ix, iout, corner_temp):
+    """Gain iout/ix along the temperature sweep and its linear fit about 27 C."""
+    check_positive(ix, 0.0, "input current ix")
+    check_positive(iout, 0.0, "output current iout")
+    return ratio_figures("gain", temp, iout / ix, corner_temp, "output gain")
+
+
+def pole_figures(frequency, magnitude):
+    """Time constant of a low-pass from its magnitude, at 1/sqrt(2) of the first point."""
+    check_scale("frequency", frequency, "rising")
+    check_positive(frequency, 0.0, "frequency")
+    check_positive(magnitude, 0.0, "gain magnitude")
+
+    # Find the first point at or below the -3 dB level
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude <= level)
+    if not below.size:
+        raise MeasureError(f"gain never falls to {level:.4g} (-3 dB from {magnitude[0]:.4g}), "
+                           f"lowest {magnitude.min():.4g} by {frequency[-1]:g} Hz")
+    index = below[0]
+
+    # Interpolate on log axes, where a pole's skirt is nearly straight
+    log_frequency = np.log10(frequency[index - 1:index + 1])
+    log_magnitude = np.log10(magnitude[index - 1:index + 1])
+    share = (math.log10(level) - log_magnitude[0]) / (log_magnitude[1] - log_magnitude[0])
+    f3db = 10 ** (log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
+
+    # Check the first point lies a decade below the pole
+    # It stands for the low-frequency gain, which it is only well below the pole.
+    if f3db < 10 * frequency[0]:
+        raise MeasureError(f"the first point at {frequency[0]:g} Hz is less than a decade "
+                           f"below the -3 dB point at {f3db:g} Hz")
+
+    return {
+        "tau_f_us": 1e6 / (2 * math.pi * f3db),
+        "f3db_khz": f3db / 1e3,
+    }
+
+
+# Supply coupling
+
+def coupling_figures(frequency, ripple_re, ripple_im, band):
+    """Capacitance that carries supply ripple into the output, fitted to the quadrature ripple over band."""
+    low, high = band
+    if not 0 < low < high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is not a rising pair of positive frequencies")
+    if frequency[0] > low * (1 + SCALE_END) or frequency[-1] < high * (1 - SCALE_END):
+        raise MeasureError(f"the record covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not the band {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - SCALE_END)) & (frequency <= high * (1 + SCALE_END))
+    if inside.sum() < 3:
+        raise MeasureError(f"{int(inside.sum())} points in the band {low:g} to {high:g} Hz, at least 3 are needed")
+
+    # Fit the quadrature part as omega times a capacitance, through the origin
+    omega = 2 * math.pi * frequency[inside]
+    quadrature = ripple_im[inside]
+    capacitance = float(np.sum(omega * quadrature) / np.sum(omega * omega))
+    if capacitance == 0:
+        raise MeasureError("the ripple has no quadrature part in the band")
+    error = np.abs(quadrature - omega * capacitance) / np.abs(omega * capacitance)
+
+    return {
+        "coupling_pf": capacitance * 1e12,
+        "coupling_fit_error_pct": float(error.max() * 100),
+        "ripple_low_ua_per_v": float(ripple_re[0] * 1e6),
     }
 
 
@@ -166,6 +236,24 @@ def run_subtract(args):
     report(figures)
 
 
+def run_output(args):
+    corner_temp = corner_setting(args.temp, "SIGNOFF_TEMP", "temperature", "C")
+    with naming(resolve(args.tempfile)):
+        temp, ix, iout = read_table(args.tempfile, ("temp", "ix", "iout"), "monotonic")
+        figures = gain_figures(temp, ix, iout, corner_temp)
+    with naming(resolve(args.acfile)):
+        frequency, magnitude = read_table(args.acfile, ("frequency", "gain_mag"), "rising")
+        figures.update(pole_figures(frequency, magnitude))
+    report(figures)
+
+
+def run_coupling(args):
+    with naming(resolve(args.acfile)):
+        frequency, ripple_re, ripple_im = read_table(args.acfile, ("frequency", "ripple_re", "ripple_im"), "rising")
+        figures = coupling_figures(frequency, ripple_re, ripple_im, args.band)
+    report(figures)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m varsub.blocks",
@@ -191,6 +279,20 @@ def build_parser():
     subtract.add_argument("bothfile", help="run with both copies on")
     subtract.add_argument("--temp", type=number, help="corner temperature, C (default $SIGNOFF_TEMP)")
     subtract.set_defaults(run=run_subtract)
+
+    output = commands.add_parser("output", help="output mirror gain, its temperature fit and the filter's "
+                                                "time constant (columns temp, ix, iout and frequency, gain_mag)")
+    output.add_argument("tempfile", help="temperature sweep")
+    output.add_argument("acfile", help="gain magnitude for a unit AC input")
+    output.add_argument("--temp", type=number, help="corner temperature, C (default $SIGNOFF_TEMP)")
+    output.set_defaults(run=run_output)
+
+    coupling = commands.add_parser("coupling", help="capacitance that couples the supply into the subtraction's "
+                                                    "output (columns frequency, ripple_re, ripple_im)")
+    coupling.add_argument("acfile", help="ripple of the output current for 1 V on the supply")
+    coupling.add_argument("--band", type=number, nargs=2, default=[1e4, 1e5], metavar=("LOW", "HIGH"),
+                          help="frequencies of the fit, Hz (default 10 kHz to 100 kHz)")
+    coupling.set_defaults(run=run_coupling)
 
     return parser
 
