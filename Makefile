@@ -32,7 +32,7 @@ plots:
 	python3 -m varsub.plots --run "$(RUN)" --out doc \
 	  --plots tt=$(RUN_FOLDER)/plots/tt \
 	  $(foreach corner,$(CORNERS),--psrr $(corner)=$(RUN_FOLDER)/psrr/$(corner)_vload_1.0) \
-	  --startup tt=$(RUN_FOLDER)/startup_fast/tt_vload_1.0 \
+	  --startup tt=$(RUN_FOLDER)/startup_fast/tt \
 	  --aggressor tt=$(RUN_FOLDER)/aggressor/tt_vload_1.0 \
 	  --model tt=$(RUN_FOLDER)/model/tt
 

@@ -44,6 +44,12 @@ let ix = i(vmeter_x)
 let iout = i(vload)
 wrdata output_temp.dat ix iout
 
+* sweep the supply over its range at the corner temperature
+dc vsup 1.62 1.98 0.01
+let ix = i(vmeter_x)
+let iout = i(vload)
+wrdata output_supply.dat ix iout
+
 * gain from x to iout at the corner temperature
 ac dec 20 1e3 1e8
 let gain_mag = mag(i(vload) / i(vmeter_x))

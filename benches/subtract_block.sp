@@ -19,31 +19,61 @@ xdiode_na4 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 itest_na vdd feed_na 5u
 vmeter_na feed_na na 0
 
+* Each PMOS gate is driven by a copy of its core's p1 branch: four units under four
+* cascodes, whose drain feeds a copy of the core's m5-on-m1 diode stack, as in the
+* core. The drain therefore stands still while vdd moves, as p1's does, and the M
+* copy's supply slope against p1 is the one of the whole circuit; a diode-connected
+* copy would follow vdd and read no supply slope of M at all. Two current-controlled
+* sources close the loop, so the gate settles where the copy carries the feed
+* current. 1 Gohm to vdd gives each gate a DC path; the run with the M copy off
+* lowers pb's to 1 ohm, so pb sits at vdd as the disable switch holds it. Each
+* copy's current is metered at its sources, so the drain junctions' leakage to the
+* n-well is not counted as channel current.
 * core A PMOS source, fed by I1
-* Each PMOS gate is driven by a copy of its core's p1 stage, four units under four
-* cascodes, with the gate tied to the cascode drain. A plain diode would hold p1 near
-* 1.1 V of V_SD instead of the 0.2 V its cascode leaves, and M would read 2% low at tt.
-xsource_pa1 qa pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource_pa2 qa pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource_pa3 qa pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource_pa4 qa pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa1 pa pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa2 pa pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa3 pa pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa4 pa pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-fpa pa 0 vmeter_na 1
+xsource_pa1 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa2 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa3 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa4 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa1 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa2 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa3 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa4 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vmeter_pa vdd srca 0
+xstack_m5a1 ka ka sa sa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m5a2 ka ka sa sa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m5a3 ka ka sa sa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m5a4 ka ka sa sa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1a1 sa sa 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1a2 sa sa 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1a3 sa sa 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1a4 sa sa 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+fref_pa 0 pa vmeter_pa 1
+fset_pa pa 0 vmeter_na 1
+rhold_pa pa vdd 1g
 
-* core B PMOS source, fed by I2
-xsource_pb1 qb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource_pb2 qb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource_pb3 qb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource_pb4 qb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb1 pb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb2 pb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb3 pb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb4 pb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vmeter_pb pb drain_pb 0
-itest_pb drain_pb 0 4u
+* core B PMOS source, fed by I2 from ifeed_pb
+xsource_pb1 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb2 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb3 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb4 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb1 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb2 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb3 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb4 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vmeter_pb vdd srcb 0
+xstack_m5b1 kb kb sb sb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m5b2 kb kb sb sb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m5b3 kb kb sb sb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m5b4 kb kb sb sb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1b1 sb sb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1b2 sb sb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1b3 sb sb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstack_m1b4 sb sb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+fref_pb 0 pb vmeter_pb 1
+fset_pb pb 0 vmeter_feed_pb 1
+rhold_pb pb vdd 1g
+ifeed_pb vdd feed_pb 4u
+vmeter_feed_pb feed_pb 0 0
 
 * output diode side
 * x is held 1.02 V below vdd, where the output block's diode holds it in the whole
@@ -64,15 +94,29 @@ let i2 = i(vmeter_pb)
 let ix = i(vmeter_x)
 wrdata subtract_both.dat i1 i2 ix
 
+* sweep the supply over its range at the corner temperature
+dc vsup 1.62 1.98 0.01
+let i1 = i(vmeter_na)
+let i2 = i(vmeter_pb)
+let ix = i(vmeter_x)
+wrdata subtract_both_supply.dat i1 i2 ix
+
 * repeat with the M copy off, pb at vdd
 * M is taken from the change in x current with I1 held, so every bias in the block
 * keeps its operating point whichever input feeds it.
-alter itest_pb dc=0
+alter ifeed_pb dc=0
+alter rhold_pb 1
 dc temp -40 85 1
 let i1 = i(vmeter_na)
 let i2 = i(vmeter_pb)
 let ix = i(vmeter_x)
 wrdata subtract_n.dat i1 i2 ix
+
+dc vsup 1.62 1.98 0.01
+let i1 = i(vmeter_na)
+let i2 = i(vmeter_pb)
+let ix = i(vmeter_x)
+wrdata subtract_n_supply.dat i1 i2 ix
 .endc
 
 .end

@@ -23,15 +23,18 @@ module varsub_model(VDD, VSS, EN, IOUT);
     // supply ripple carried into the subtraction's output by the core gates' capacitance
     parameter real c_x = 0.0;
 
-    // subtraction ratios, linear in temperature
+    // subtraction ratios, linear in temperature and supply
     parameter real n0 = 3.87 from (0:inf);
     parameter real n1 = 0.0;
+    parameter real n_supply = 0.0;
     parameter real m0 = 2.0 from (0:inf);
     parameter real m1 = 0.0;
+    parameter real m_supply = 0.0;
 
     // output mirror
     parameter real gain0 = 1.0 from (0:inf);
     parameter real gain1 = 0.0;
+    parameter real gain_supply = 0.0;
     parameter real tau_f = 0.68e-6 from (0:inf);
     parameter real v_knee = 0.1 from (0:inf);
 
@@ -55,9 +58,9 @@ module varsub_model(VDD, VSS, EN, IOUT);
         i2 = (i2_a0 + i2_a1 * dt + i2_a2 * dt * dt) * (1.0 + i2_supply * dv);
 
         // Subtraction and output mirror
-        n = n0 + n1 * dt;
-        m = m0 + m1 * dt;
-        gain = gain0 + gain1 * dt;
+        n = n0 + n1 * dt + n_supply * dv;
+        m = m0 + m1 * dt + m_supply * dv;
+        gain = gain0 + gain1 * dt + gain_supply * dv;
         on = 0.5 * (1.0 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / en_width));
         target = on * gain * (n * i1 - m * i2);
 

@@ -317,7 +317,7 @@ BAD_INPUTS = [
     ("subtract_runs_differ_in_temperature",
      {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
       "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 30 5e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
-     SUBTRACT, "do not share one temperature sweep"),
+     SUBTRACT, "do not share one sweep"),
     ("subtract_runs_differ_in_i1",
      {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
       "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 27 4e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
@@ -432,3 +432,72 @@ def test_coupling_cli_missing_and_garbled_records_fail(tmp_path):
     result = run_cli("coupling", "cores_ac.dat", folder=tmp_path)
     assert result.returncode == 2
     assert "cores_ac.dat: line 43 is not all numbers" in result.stderr
+
+
+# Supply slopes of the subtraction and the output gain
+
+def supply_records(folder, n_slope, m_slope, i1=5 * UA, i2=4 * UA):
+    vdd = np.arange(1.62, 1.985, 0.01)
+    n_eff = 3.9 + n_slope * (vdd - 1.8)
+    m_eff = 1.98 + m_slope * (vdd - 1.8)
+    i1_column = np.full_like(vdd, i1)
+    names = ["v-sweep", "i1", "i2", "ix"]
+    write_record(folder / "subtract_n_supply.dat", names, vdd, i1_column, np.zeros_like(vdd), n_eff * i1)
+    write_record(folder / "subtract_both_supply.dat", names, vdd, i1_column, np.full_like(vdd, i2),
+                 n_eff * i1 - m_eff * i2)
+
+
+@pytest.mark.parametrize("n_slope, m_slope", [(0.012, -0.003), (-0.003, 0.012)])
+def test_subtract_supply_slopes_known_answer(tmp_path, n_slope, m_slope):
+    subtract_records(tmp_path)
+    supply_records(tmp_path, n_slope, m_slope)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat",
+                     folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["n_supply_per_v"] == pytest.approx(n_slope, rel=1e-5)
+    assert figures["m_supply_per_v"] == pytest.approx(m_slope, rel=1e-5)
+    assert figures["n0"] == pytest.approx(3.9, rel=1e-6)
+
+
+def test_subtract_supply_without_corner_supply_fails(tmp_path):
+    subtract_records(tmp_path)
+    supply_records(tmp_path, 0.01, 0.0)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat", folder=tmp_path, temp=27)
+    assert result.returncode == 2
+    assert "no corner supply" in result.stderr
+
+
+def test_subtract_supply_missing_record_fails(tmp_path):
+    subtract_records(tmp_path)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat",
+                     folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 2
+    assert "subtract_n_supply.dat: no such file" in result.stderr
+
+
+@pytest.mark.parametrize("slope", [0.004, -0.004])
+def test_output_supply_slope_known_answer(tmp_path, slope):
+    output_records(tmp_path)
+    vdd = np.arange(1.62, 1.985, 0.01)
+    ix = np.full_like(vdd, 9.6 * UA)
+    write_record(tmp_path / "output_supply.dat", ["v-sweep", "ix", "iout"], vdd, ix,
+                 (1.0 + slope * (vdd - 1.62)) * ix)
+    result = run_cli("output", "output_temp.dat", "output_ac.dat", "--supply", "output_supply.dat",
+                     folder=tmp_path, temp=27, vdd=1.62)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["gain_supply_per_v"] == pytest.approx(slope, rel=1e-5)
+    assert figures["gain_supply_fit_error_pct"] == pytest.approx(0.0, abs=1e-5)
+
+
+def test_output_supply_garbled_record_fails(tmp_path):
+    output_records(tmp_path)
+    (tmp_path / "output_supply.dat").write_text(" v-sweep ix iout\n 1.62 9.6e-06 9.6e-06\n 1.7 9.6e-06\n")
+    result = run_cli("output", "output_temp.dat", "output_ac.dat", "--supply", "output_supply.dat",
+                     folder=tmp_path, temp=27, vdd=1.62)
+    assert result.returncode == 2
+    assert "output_supply.dat: line 3 has 2 columns" in result.stderr

@@ -24,16 +24,17 @@ BLOCKS = {
     "cores": {"i1_a0_ua": 4.78, "i1_a1_ua_per_c": -0.0079, "i1_a2_ua_per_c2": -6.8e-7, "i1_supply_pct_per_v": 1.05,
               "i2_a0_ua": 4.49, "i2_a1_ua_per_c": -0.0133, "i2_a2_ua_per_c2": 4.9e-6, "i2_supply_pct_per_v": 2.49,
               "coupling_pf": 1.05},
-    "subtract": {"n0": 3.886, "n1_per_c": 6.9e-4, "m0": 1.9995, "m1_per_c": 9.2e-6},
-    "output": {"gain0": 1.0001, "gain1_per_c": 1.2e-6, "tau_f_us": 0.712},
+    "subtract": {"n0": 3.886, "n1_per_c": 6.9e-4, "m0": 1.9995, "m1_per_c": 9.2e-6,
+                 "n_supply_per_v": 0.011, "m_supply_per_v": -0.0004},
+    "output": {"gain0": 1.0001, "gain1_per_c": 1.2e-6, "tau_f_us": 0.712, "gain_supply_per_v": 0.0021},
 }
 
 # Model parameters for the Verilog-A tests, chosen so that each term shows
 PARAMETERS = {
     "i1_a0": 4.8e-6, "i1_a1": -8e-9, "i1_a2": -2e-11, "i1_supply": 0.02,
     "i2_a0": 4.5e-6, "i2_a1": -1.3e-8, "i2_a2": 5e-11, "i2_supply": 0.05, "c_x": 0.8e-12,
-    "n0": 3.9, "n1": 7e-4, "m0": 2.0, "m1": -3e-4,
-    "gain0": 0.98, "gain1": 2e-4, "tau_f": 0.7e-6,
+    "n0": 3.9, "n1": 7e-4, "n_supply": 0.03, "m0": 2.0, "m1": -3e-4, "m_supply": -0.01,
+    "gain0": 0.98, "gain1": 2e-4, "gain_supply": 0.004, "tau_f": 0.7e-6,
     "vdd_ref": 1.8, "idd": 50e-6,
 }
 
@@ -45,8 +46,10 @@ def expected_iref(temp, vdd, parameters=PARAMETERS):
     dv = vdd - p["vdd_ref"]
     i1 = (p["i1_a0"] + p["i1_a1"] * dt + p["i1_a2"] * dt ** 2) * (1 + p["i1_supply"] * dv)
     i2 = (p["i2_a0"] + p["i2_a1"] * dt + p["i2_a2"] * dt ** 2) * (1 + p["i2_supply"] * dv)
-    gain = p["gain0"] + p["gain1"] * dt
-    return gain * ((p["n0"] + p["n1"] * dt) * i1 - (p["m0"] + p["m1"] * dt) * i2)
+    gain = p["gain0"] + p["gain1"] * dt + p["gain_supply"] * dv
+    n = p["n0"] + p["n1"] * dt + p["n_supply"] * dv
+    m = p["m0"] + p["m1"] * dt + p["m_supply"] * dv
+    return gain * (n * i1 - m * i2)
 
 
 # Figures
@@ -79,6 +82,9 @@ def test_parameters_known_answer():
     assert parameters["m0"] == pytest.approx(1.9995, rel=1e-12)
     assert parameters["tau_f"] == pytest.approx(0.712e-6, rel=1e-12)
     assert parameters["c_x"] == pytest.approx(1.05e-12, rel=1e-12)
+    assert parameters["n_supply"] == pytest.approx(0.011, rel=1e-12)
+    assert parameters["m_supply"] == pytest.approx(-0.0004, rel=1e-12)
+    assert parameters["gain_supply"] == pytest.approx(0.0021, rel=1e-12)
     assert parameters["vdd_ref"] == 1.62
     assert parameters["idd"] == 48e-6
 
@@ -261,8 +267,11 @@ def ripple(frequency, parameters=PARAMETERS):
     """Output ripple for 1 V on the supply, from the model's equations."""
     p = parameters
     omega = 2 * math.pi * frequency
-    slope = p["n0"] * p["i1_a0"] * p["i1_supply"] - p["m0"] * p["i2_a0"] * p["i2_supply"]
-    return abs(p["gain0"] * (slope + 1j * omega * p["c_x"]) / (1 + 1j * omega * p["tau_f"]))
+    iref = p["gain0"] * (p["n0"] * p["i1_a0"] - p["m0"] * p["i2_a0"])
+    slope = (p["gain0"] * (p["n0"] * p["i1_a0"] * p["i1_supply"] + p["n_supply"] * p["i1_a0"]
+                           - p["m0"] * p["i2_a0"] * p["i2_supply"] - p["m_supply"] * p["i2_a0"])
+             + p["gain_supply"] * iref / p["gain0"])
+    return abs((slope + 1j * omega * p["gain0"] * p["c_x"]) / (1 + 1j * omega * p["tau_f"]))
 
 
 @pytest.mark.parametrize("frequency", [1.0, 2.27e5, 1e8])

@@ -101,7 +101,7 @@ def effective_ratios(copy_n, copy_both):
 
     # Check the two runs share their sweep and I1
     if temp.size != temp_both.size or np.abs(temp - temp_both).max() > SCALE_END:
-        raise MeasureError("the two runs do not share one temperature sweep")
+        raise MeasureError("the two runs do not share one sweep")
     if np.abs(i1 - i1_both).max() > MATCH * np.abs(i1_both).max():
         raise MeasureError("I1 differs between the two runs")
     check_positive(i1, 0.0, "I1")
@@ -127,6 +127,17 @@ def ratio_figures(name, temp, ratio, corner_temp, what=None):
         f"{name}0": offset,
         f"{name}1_per_c": slope,
         f"{name}_fit_error_pct": error / nominal * 100,
+    }
+
+
+def supply_slope(name, vdd, ratio, corner_vdd):
+    """Slope of a ratio against the supply, per volt, from a linear fit about the corner's supply."""
+    with naming(f"{name} against supply"):
+        nominal = value_at(vdd, ratio, corner_vdd, "corner supply", "V")
+    (_, slope), error = polynomial_fit(vdd, ratio, corner_vdd, 1)
+    return {
+        f"{name}_supply_per_v": slope,
+        f"{name}_supply_fit_error_pct": error / nominal * 100,
     }
 
 
@@ -233,6 +244,20 @@ def run_subtract(args):
     figures = {}
     figures.update(ratio_figures("n", temp, n_eff, corner_temp))
     figures.update(ratio_figures("m", temp, m_eff, corner_temp))
+
+    # Fit the supply slopes when the supply sweeps are given
+    if args.supply:
+        corner_vdd = corner_setting(args.vdd, "SIGNOFF_VDD", "supply", "V")
+        nfile, bothfile = args.supply
+        labels = ("vdd", "i1", "i2", "ix")
+        with naming(resolve(nfile)):
+            supply_n = read_table(nfile, labels, "monotonic")
+        with naming(resolve(bothfile)):
+            supply_both = read_table(bothfile, labels, "monotonic")
+        with naming(f"{resolve(nfile)} and {resolve(bothfile)}"):
+            vdd, n_supply, m_supply = effective_ratios(supply_n, supply_both)
+        figures.update(supply_slope("n", vdd, n_supply, corner_vdd))
+        figures.update(supply_slope("m", vdd, m_supply, corner_vdd))
     report(figures)
 
 
@@ -244,6 +269,15 @@ def run_output(args):
     with naming(resolve(args.acfile)):
         frequency, magnitude = read_table(args.acfile, ("frequency", "gain_mag"), "rising")
         figures.update(pole_figures(frequency, magnitude))
+
+    # Fit the supply slope when the supply sweep is given
+    if args.supply:
+        corner_vdd = corner_setting(args.vdd, "SIGNOFF_VDD", "supply", "V")
+        with naming(resolve(args.supply)):
+            vdd, ix, iout = read_table(args.supply, ("vdd", "ix", "iout"), "monotonic")
+            check_positive(ix, 0.0, "input current ix")
+            check_positive(iout, 0.0, "output current iout")
+            figures.update(supply_slope("gain", vdd, iout / ix, corner_vdd))
     report(figures)
 
 
@@ -278,6 +312,9 @@ def build_parser():
     subtract.add_argument("nfile", help="run with the M copy off")
     subtract.add_argument("bothfile", help="run with both copies on")
     subtract.add_argument("--temp", type=number, help="corner temperature, C (default $SIGNOFF_TEMP)")
+    subtract.add_argument("--supply", nargs=2, metavar=("NFILE", "BOTHFILE"),
+                          help="the same two runs swept over the supply (columns vdd, i1, i2, ix)")
+    subtract.add_argument("--vdd", type=number, help="corner supply, V (default $SIGNOFF_VDD)")
     subtract.set_defaults(run=run_subtract)
 
     output = commands.add_parser("output", help="output mirror gain, its temperature fit and the filter's "
@@ -285,6 +322,8 @@ def build_parser():
     output.add_argument("tempfile", help="temperature sweep")
     output.add_argument("acfile", help="gain magnitude for a unit AC input")
     output.add_argument("--temp", type=number, help="corner temperature, C (default $SIGNOFF_TEMP)")
+    output.add_argument("--supply", help="the gain swept over the supply (columns vdd, ix, iout)")
+    output.add_argument("--vdd", type=number, help="corner supply, V (default $SIGNOFF_VDD)")
     output.set_defaults(run=run_output)
 
     coupling = commands.add_parser("coupling", help="capacitance that couples the supply into the subtraction's "

@@ -28,8 +28,10 @@ FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 BLOCKS = {
     "cores": ("benches/cores_block.sp", [["cores", "cores_temp.dat", "cores_supply.dat"],
                                          ["coupling", "cores_ac.dat"]]),
-    "subtract": ("benches/subtract_block.sp", [["subtract", "subtract_n.dat", "subtract_both.dat"]]),
-    "output": ("benches/output_block.sp", [["output", "output_temp.dat", "output_ac.dat"]]),
+    "subtract": ("benches/subtract_block.sp", [["subtract", "subtract_n.dat", "subtract_both.dat",
+                                                "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat"]]),
+    "output": ("benches/output_block.sp", [["output", "output_temp.dat", "output_ac.dat",
+                                            "--supply", "output_supply.dat"]]),
 }
 
 # Model parameters from block figures: name, block, figure, scale
@@ -47,8 +49,11 @@ PARAMETERS = [
     ("n1", "subtract", "n1_per_c", 1.0),
     ("m0", "subtract", "m0", 1.0),
     ("m1", "subtract", "m1_per_c", 1.0),
+    ("n_supply", "subtract", "n_supply_per_v", 1.0),
+    ("m_supply", "subtract", "m_supply_per_v", 1.0),
     ("gain0", "output", "gain0", 1.0),
     ("gain1", "output", "gain1_per_c", 1.0),
+    ("gain_supply", "output", "gain_supply_per_v", 1.0),
     ("tau_f", "output", "tau_f_us", 1e-6),
 ]
 
