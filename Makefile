@@ -24,7 +24,7 @@ $(MODEL_OSDI): model/varsub_model.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-benches: model
+benches: layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Draw the datasheet plots from the last whole signoff run of varsub

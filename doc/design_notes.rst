@@ -84,13 +84,17 @@ that the subtraction and output blocks hang on them, with their drains held
 where the whole circuit holds them at tt, then sweeps temperature from -40 to
 85 C and supply from 1.62 to 1.98 V. It prints I1 and I2 at the corner, their
 quadratic fits in temperature and their supply slopes. subtract_block drives
-varsub_subtract's gates from copies of the cores' own stages (four diode units
-fed with 5 uA on na, four cascoded PMOS units on pa carrying the same
-current, and four on pb carrying 4 uA),
-holds x 1.02 V below vdd where the output block's diode holds it at tt, and
-prints the effective N and M (the current at x for each input current) with
-linear fits in temperature. The Verilog-A model of the
-third release takes its parameters from these figures.
+varsub_subtract's gates from copies of the cores' own stages: four diode units
+fed with 5 uA on na, and on each of pa and pb a copy of the core's p1 branch
+(four 10/4 um units under four 10/0.35 um cascodes into an m5-on-m1 diode
+stack), held by a controlled source at 5 uA on pa and 4 uA on pb. The copy's
+drain stands still while vdd moves, as p1's does in the core, so the M copy's
+supply slope against it is the whole circuit's. The bench holds x 1.02 V
+below vdd where the output block's diode holds it at tt, sweeps temperature
+and then the supply, and prints the effective N and M (the current at x for
+each input current) with linear fits in temperature and their supply slopes.
+The Verilog-A model takes its parameters from these figures (see "Behavioural
+model").
 
 Both benches were run once at each of the five corners of the specification,
 which include the two crossings (ss transistors with resistors and capacitors
@@ -118,6 +122,49 @@ with the corner: N is 3.884 to 3.888 at 0 C with a slope of 6.9e-4 per K
 sits 2.8% under 4 because the N copy's drain runs at about 0.24 V against about
 0.6 V on core A's m1, the error that the plan budgets (DR13) and that the model
 fits in temperature (DR19).
+
+The M column was read with the bench's earlier gate drive, a diode-connected
+PMOS copy on pb (see "Supply slope of M read as zero"). With the p1 copy, the
+model bench on the tree of commit ea38811 reads M at the corner as 2.002 (tt),
+2.006 (ss_cold), 2.000 (ff_hot), 2.002 (ff_hot_lowvdd) and 2.002
+(ss_cold_highvdd), and N as before.
+
+Behavioural model
+-----------------
+
+model/varsub_model.va computes Iref = gain * (N*I1 - M*I2), with I1 and I2
+quadratic in temperature and linear in supply, N, M and the output gain
+linear in both, a capacitance c_x that couples the supply's rate of change
+into x, and a first-order low-pass of tau_F on the result. The model bench
+(``python3 -m varsub.model bench``) runs cores_block, subtract_block and
+output_block at the corner being judged, on the same netlists as the whole
+circuit, fits every parameter from their records and writes the model card
+into its run folder. It then sweeps the model and the transistors over -40 to
+85 C and prints error_pct, the largest difference over Iref. c_x comes from
+the quadrature part of cores_block's ripple transfer between 10 and 100 kHz,
+where the core loops still hold and the output filter has not yet acted.
+
+``signoff sim signoff/varsub.toml model --corner CORNER --at spectrum=1`` on the
+tree of commit ea38811 read:
+
+================  =========  ===========  ========  ======  ========  ==================  ==================
+Corner            error_pct  Iref model   Iref      tau_F   c_x       rejection 1 kHz     rejection 1 MHz
+                  (%)        (uA)         (uA)      (us)    (pF)      model/circuit (dB)  model/circuit (dB)
+================  =========  ===========  ========  ======  ========  ==================  ==================
+tt                0.48       9.592        9.590     0.712   1.008     54.6 / 52.4         16.8 / 16.2
+ss_cold           0.87       8.580        8.506     0.841   1.017     41.7 / 37.8         17.2 / 15.5
+ff_hot            0.64       10.985       10.971    0.603   1.001     64.8 / 60.4         16.7 / 16.7
+ff_hot_lowvdd     1.12       7.788        7.716     0.884   1.013     61.0 / 60.0         16.8 / 16.8
+ss_cold_highvdd   0.82       12.078       12.141    0.576   0.987     41.4 / 40.5         17.3 / 16.1
+================  =========  ===========  ========  ======  ========  ==================  ==================
+
+The model_temperature row (2%) is met at every corner. At 1 MHz the model
+reads up to 1.7 dB more rejection than the transistors (ss_cold), and at
+1 kHz up to 4.4 dB more (ff_hot), so it is slightly optimistic at low
+frequency. Above about 5 MHz the model stays near 16.6 dB while the
+transistors recover to 19 to 26 dB, because the model has no second pole;
+there it is pessimistic. ``make model-spectrum`` keeps the whole sweep, 10 Hz
+to 100 MHz, in doc/model_spectrum.txt.
 
 Mismatch at the corners
 -----------------------
@@ -381,3 +428,39 @@ Aggressor run over its CPU budget on the extracted netlists
   2d7c326 took 541 to 595 s a corner (ss_cold_highvdd the longest), and the
   CI run on commit 089eb14 (.ci/run on a clean clone, wall time 744 s) 522 to
   545 s, under the 10-minute budget with little to spare.
+
+Model ripple from the supply slope alone
+  The first model passed supply ripple to the output only through the DC
+  supply slopes and the tau_F low-pass. Against the transistors at tt it read
+  63.9 dB at 1 MHz against 16.2 dB, and the two agreed within 3 dB only up to
+  4 kHz (model bench, during development before commit 40170c1).
+  cores_block's AC ripple rises by 20 dB a decade above the core loops'
+  bandwidth: the supply couples through the cores' gates and compensation
+  capacitors into x, as a capacitance would. The model now carries that path
+  as c_x, fitted from cores_block's quadrature ripple between 10 and 100 kHz
+  (0.99 to 1.02 pF over the corners), and reads 16.8 against 16.2 dB at tt.
+
+Model ripple at low frequency
+  With c_x in place the model still read too much rejection below 10 kHz:
+  62 dB against 37.8 dB at 1 kHz at ss_cold (model bench, commit 40170c1),
+  because the block benches gave supply slopes of I1 and I2 only, and N, M
+  and the output gain were held constant with supply. subtract_block and
+  output_block now sweep the supply too and print the slopes of N, M and the
+  gain, which the model takes as n_supply, m_supply and gain_supply. That
+  moved ss_cold to 51.1 against 37.8 dB, still far off.
+
+Supply slope of M read as zero
+  A diagnostic deck of the whole circuit at ss_cold (schematics, device
+  currents read while the supply was swept) put N's slope at 0.0045/V and M's
+  at -0.0118/V, where subtract_block read 0.0035/V and zero. The bench drove
+  pb from a diode-connected PMOS copy, whose drain follows vdd together with
+  the M copy's gate, so the M copy saw no change of its V_SD relative to its
+  reference. In the core, p1's drain sits on the diode stack and stands
+  still. subtract_block now drives each PMOS gate from a copy of p1's branch
+  with its cascodes and diode stack (see "Block benches at the corners") and
+  meters the copy at its sources, since its drain junctions leak 18 pA to the
+  n-well at 85 C. At ss_cold it reads M's slope as -0.0106/V and N's as
+  0.0030/V, and the model reads 41.7 against 37.8 dB at 1 kHz and an
+  error_pct of 0.87% against 1.25% before either change (model bench, tree
+  of commit ea38811). The rest of the gap is N's slope, 0.0030/V in the bench
+  against 0.0045/V in the circuit; its cause was not split.

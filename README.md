@@ -30,10 +30,17 @@ held between 0.2 and 1.0 V.
 | EN | input | high enables; low clamps every bias, holds the start-up off and turns the output off |
 | IOUT | output | Iref, sourced into a load between 0.2 and 1.0 V |
 
+The datasheet, written for the designer who uses Varsub, is
+[doc/datasheet.rst](doc/datasheet.rst). Its electrical characteristics table
+and plots are generated from the run that it names.
+
 The circuits are hand-written SPICE subcircuits in `ip/`, one block a file.
 The test benches are plain ngspice decks in `benches/`, and the measurements
 that a `.meas` cannot make are in `varsub/measure.py` and `varsub/blocks.py`.
-The design itself, with each failure met on the way, is described in
+`model/varsub_model.va` is the Verilog-A model that a chip can simulate in
+place of the transistors; the model bench fits its parameters at each corner
+from the block benches and checks it against the transistors over
+temperature. The design itself, with each failure met on the way, is described in
 `doc/design_notes.rst`, and the review of the plan with the run that covers
 each finding in `doc/design_review.rst`.
 
@@ -117,13 +124,16 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it runs |
 |---|---|
-| `make` | every bench at tt, then the plots |
+| `make` | the model, then every bench of `signoff/varsub.toml` at tt |
+| `make model` | compiles `model/varsub_model.va` with OpenVAF into `build/model/varsub_model.osdi` |
 | `make layout` | the GDS of each drawn cell, from its script in `layout/`, into `build/gds/` |
 | `make pictures` | the layout pictures in `doc/`, from the GDS |
+| `make plots RUN=... RUN_FOLDER=...` | the datasheet's plots in `doc/`, from the run folder of a whole `signoff run` of `signoff/varsub.toml`, named by `RUN` |
 | `make check` | the pytest tests, then the GDS, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make results` | writes the table above from the last `signoff run` |
 | `make aggressor-long` | the aggressor bench over five tau_F at every corner, kept in `doc/aggressor_long.txt` |
 | `make mismatch-corners` | the 50-sample mismatch at ss_cold and ff_hot, kept in `doc/mismatch_corners.txt` |
+| `make model-spectrum` | the model and the transistors from 10 Hz to 100 MHz of supply ripple at every corner, kept in `doc/model_spectrum.txt` |
 | `make extraction-shift` | Iref at tt on the schematics and on the extracted netlists, kept in `doc/extraction_shift.txt` |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
