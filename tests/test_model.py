@@ -248,16 +248,19 @@ vload iout 0 {vload}
 """
 
 
-@pytest.mark.parametrize("temp, vdd", [(27.0, 1.8), (-40.0, 1.8), (85.0, 1.98), (-40.0, 1.62)])
-def test_model_gives_its_equations(compiled, temp, vdd):
-    values = simulate(compiled, f"equations_{int(temp + 40)}_{int(vdd * 100)}", circuit(vdd, vdd, temp) + """
+# Operating point: output current and supply current
+OP_READ = """
 .control
 op
 let iref = i(vload)
 let idd = -i(vsup)
 echo "iref = $&iref"
 echo "idd = $&idd"
-.endc""")
+.endc"""
+
+@pytest.mark.parametrize("temp, vdd", [(27.0, 1.8), (-40.0, 1.8), (85.0, 1.98), (-40.0, 1.62)])
+def test_model_gives_its_equations(compiled, temp, vdd):
+    values = simulate(compiled, f"equations_{int(temp + 40)}_{int(vdd * 100)}", circuit(vdd, vdd, temp) + OP_READ)
     iref = expected_iref(temp, vdd)
     assert values["iref"] == pytest.approx(iref, rel=1e-6)
     assert values["idd"] == pytest.approx(iref + PARAMETERS["idd"], rel=1e-6)
@@ -302,14 +305,7 @@ echo "at_pole = $&at_pole"
 
 
 def test_model_is_off_with_en_low(compiled):
-    values = simulate(compiled, "off", circuit(1.8, 0.0, 27.0) + """
-.control
-op
-let iref = i(vload)
-let idd = -i(vsup)
-echo "iref = $&iref"
-echo "idd = $&idd"
-.endc""")
+    values = simulate(compiled, "off", circuit(1.8, 0.0, 27.0) + OP_READ)
     assert abs(values["iref"]) < 1e-12
     assert abs(values["idd"]) < 1e-12
 

@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from varsub import sections
+
 BEGIN = ".. characteristics: begin"
 END = ".. characteristics: end"
 TYPICAL = "tt"
@@ -156,11 +158,10 @@ def table(runs):
 
 
 def replace_section(text, section):
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
+    replaced = sections.replace_section(text, BEGIN, END, section)
+    if replaced is None:
         raise DatasheetError(f"the datasheet must hold {BEGIN!r} and {END!r} once each")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + section + tail
+    return replaced
 
 
 def main(argv=None):

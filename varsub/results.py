@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from varsub import sections
+
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -77,11 +79,10 @@ def render(verdict, lines, run):
 
 
 def replace_section(text, section):
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
+    replaced = sections.replace_section(text, BEGIN, END, section)
+    if replaced is None:
         raise ResultsError(f"the README must hold {BEGIN} and {END} once each")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + section + tail
+    return replaced
 
 
 def main(argv=None):
