@@ -8,6 +8,7 @@ MISMATCH_RECORD := doc/mismatch_corners.txt
 SPECTRUM_RECORD := doc/model_spectrum.txt
 SHIFT_RECORD := doc/extraction_shift.txt
 RUN_FOLDER := build/signoff/varsub/spec
+PLOTS_FOLDER := build/signoff/varsub.sim.plots/spec
 CORNERS := tt ss_cold ff_hot ff_hot_lowvdd ss_cold_highvdd
 MODEL_OSDI := build/model/varsub_model.osdi
 
@@ -27,10 +28,12 @@ $(MODEL_OSDI): model/varsub_model.va
 benches: layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-# Draw the datasheet plots from the last whole signoff run of varsub
-plots:
+# Draw the datasheet plots from the last whole signoff run of varsub, and the plots bench,
+# which no row uses, run here at tt
+plots: layout model
+	signoff sim $(CONFIG) plots --corner tt
 	python3 -m varsub.plots --run "$(RUN)" --out doc \
-	  --plots tt=$(RUN_FOLDER)/plots/tt \
+	  --plots tt=$(PLOTS_FOLDER)/plots/tt \
 	  $(foreach corner,$(CORNERS),--psrr $(corner)=$(RUN_FOLDER)/psrr/$(corner)_vload_1.0) \
 	  --startup tt=$(RUN_FOLDER)/startup_fast/tt \
 	  --aggressor tt=$(RUN_FOLDER)/aggressor/tt_vload_1.0 \

@@ -50,15 +50,18 @@ cload10 out10 0 {cload}
 xdut rail 0 rail iout varsub
 vload iout 0 {vload}
 
-* Hold the step to 20 ps over the whole run
-* The post script reads the peaks from raw points in the last window.
+* Hold the step to at most 100 ps over the whole run
+* The post script reads the peaks from raw points in the last window. With the bank on
+* for 0.3 us, 100 ps against 20 ps moved the deviation by 0.25% (tt) and 0.16%
+* (ss_cold_highvdd) of itself and the rail ripple by at most 0.4 mV, and cut the CPU
+* time about 3-fold; ngspice's own error control shortens the step at each edge.
 .save v(rail) i(vload)
 
 * Solve with KLU and integrate with gear: on the extracted netlists with a 0.4 us bank, KLU
 * cut the CPU time by 15% at tt and gear by another 19% at ss_cold_highvdd, and together
 * they moved the deviation by 0.05% of itself
 .options klu method=gear
-.tran 20p {tstop} 0 20p
+.tran 100p {tstop} 0 100p
 
 * Measure the last window
 .meas tran rail_pp pp v(rail) from={tstop-window} to={tstop}

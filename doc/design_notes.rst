@@ -464,3 +464,25 @@ Supply slope of M read as zero
   error_pct of 0.87% against 1.25% before either change (model bench, tree
   of commit ea38811). The rest of the gap is N's slope, 0.0030/V in the bench
   against 0.0045/V in the circuit; its cause was not split.
+
+Aggressor over its time-out on a slower machine
+  The CI run on commit eec1c0e (.ci/run on a clean clone, on a new machine)
+  gave no aggressor figure: ngspice had not finished after the bench's
+  20 minutes at any corner. Nothing in the circuit or the deck had changed
+  since the CI run on commit 089eb14, where each corner took 522 to 545 s.
+  ``signoff sim signoff/varsub.toml aggressor --corner tt`` alone on the same
+  machine took about 16 minutes in ngspice, so the machine runs this deck
+  about 1.8 times slower. A 0.3 us bank with and without the model's OSDI
+  library loaded took the same time (185 and 187 s), so the model is not the
+  cause. The deck's step was held to 20 ps everywhere; most of those steps
+  are set by that limit and not by ngspice's error control (10211 points in
+  the last 200 ns). With the bank on for 0.3 us, steps of at most 50, 100
+  and 200 ps read a deviation of 0.5979, 0.5989 and 0.5987% at tt against
+  0.5974% at 20 ps, and 0.8037, 0.8041 and 0.8052% at ss_cold_highvdd
+  against 0.8028%, and the rail ripple moved by at most 0.9 mV, while the
+  time fell from 185 s to 108, 67 and 60 s at tt. The step is now at most
+  100 ps, and the post script's step check follows it. The whole bench at
+  the five corners in parallel (``signoff sim signoff/varsub.toml
+  aggressor``) took 386 to 407 s a corner and read a deviation of 0.27 to
+  0.68% (0.4757% at tt against 0.4751% at 20 ps) and a ripple of 99.85 mV at
+  tt against 99.57 mV.

@@ -79,7 +79,7 @@ First review
      - Serious
      - The output mirror, its wells, C_F and its cascode bias run from vdd_f,
        filtered by 1.5 kohm of res_high_po and 20 pF of MIM. The aggressor
-       bench reads raw points at 20 ps over the whole run.
+       bench reads raw points at steps of at most 100 ps over the whole run.
      - The aggressor_deviation row is met at every corner, 0.27 to 0.68%.
        The ripple is 99.6 mV at tt, and the steepest rail slew is 5.0e7 to
        1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F,
@@ -91,11 +91,13 @@ First review
        corner.
      - Serious
      - The bank runs for 2.6 us, three tau_F at the slowest corner
-       (0.85 us at ff_hot_lowvdd), at a uniform 20 ps step. The five tau_F
-       record is ``make aggressor-long``, kept in doc/aggressor_long.txt.
+       (0.85 us at ff_hot_lowvdd), at steps of at most 100 ps. The five
+       tau_F record is ``make aggressor-long``, kept in
+       doc/aggressor_long.txt.
      - Each run is one ngspice thread, so its wall time bounds its CPU
-       time. In the run the five runs took 541 to 595 s (ss_cold_highvdd
-       the longest), under 10 CPU-minutes each, with KLU and gear
+       time. ``signoff sim signoff/varsub.toml aggressor`` on the tree of
+       the commit that set the 100 ps step took 386 to 407 s a corner,
+       five in parallel, under 10 CPU-minutes each, with KLU and gear
        integration (see the design notes).
    * - DR8
      - A settling time taken against the record's own end passes an output
@@ -289,7 +291,9 @@ Review of the first release
      - tau_F stays as built.
      - The aggressor run took 541 to 595 s a corner in the run (one thread
        each, wall time bounding CPU time), and 522 to 545 s in the CI run on
-       commit 089eb14, under the 10-minute budget.
+       commit 089eb14, under the 10-minute budget. On a slower machine the
+       same 20 ps step took about 16 minutes at tt alone; with the step at
+       most 100 ps the five corners took 386 to 407 s (see DR7).
    * - DR25
      - At ss_cold the start-up released, the output rose to about 8 uA and
        fell back to zero before it settled.

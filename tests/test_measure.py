@@ -307,8 +307,8 @@ def test_aggressor_rejects_coarse_window():
         measure.aggressor_figures(time, vrail, iout, quiet_end, 100.01 * NS, 20e-12)
 
 
-def test_aggressor_cli_accepts_rounded_20ps_steps(tmp_path, capsys, monkeypatch):
-    time, vrail, iout, quiet_end = bank_record(0.45 * UA, 0.3 * UA, start=3 * US)
+def test_aggressor_cli_accepts_rounded_100ps_steps(tmp_path, capsys, monkeypatch):
+    time, vrail, iout, quiet_end = bank_record(0.45 * UA, 0.3 * UA, step=100e-12, start=3 * US)
     write_record(tmp_path / "bank.dat", ["time", "v(vdd)", "i(vload)"], time, vrail, iout)
     status, out, err = run_main(capsys, monkeypatch, tmp_path, "aggressor", "bank.dat",
                                 "--quiet-end", quiet_end, "--window", 100.01 * NS)
@@ -316,7 +316,7 @@ def test_aggressor_cli_accepts_rounded_20ps_steps(tmp_path, capsys, monkeypatch)
     figures = figures_of(out)
     assert figures["deviation_pct"] == pytest.approx(4.5, rel=1e-5)
     assert figures["ripple_mv"] == pytest.approx(100.0, rel=1e-5)
-    assert figures["window_points"] == 5001
+    assert figures["window_points"] == 1001
 
 
 # Loop stability

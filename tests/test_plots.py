@@ -60,9 +60,9 @@ def write_startup(folder):
 
 
 def write_aggressor(folder):
-    # Give a full 2.8 us at the bench's 20 ps step, with noise, so the size check is a fair one
+    # Give a full 2.8 us at the bench's longest step, 100 ps, with noise, so the size check is a fair one
     rng = np.random.default_rng(1)
-    time = np.arange(140001) * 20e-12
+    time = np.arange(28001) * 100e-12
     switching = time > 200e-9
     vrail = 1.8 - switching * 0.05 * np.sin(2 * np.pi * 50e6 * time) + rng.normal(0, 1e-3, time.size)
     iout = 9.6 * UA + switching * 0.01 * UA * np.sin(2 * np.pi * 50e6 * time) + rng.normal(0, 1e-9, time.size)

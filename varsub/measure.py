@@ -487,7 +487,7 @@ def build_parser():
     aggressor.add_argument("file")
     aggressor.add_argument("--quiet-end", type=number, required=True, help="end of the quiet period, s")
     aggressor.add_argument("--window", type=positive, required=True, help="length of the final window, s")
-    aggressor.add_argument("--max-step", type=positive, default=20e-12, help="longest time step in the window, s")
+    aggressor.add_argument("--max-step", type=positive, default=100e-12, help="longest time step in the window, s")
     aggressor.set_defaults(run=run_aggressor)
 
     overshoot = commands.add_parser("overshoot", help="overshoot of two mirror gates (columns time, va, vb)")

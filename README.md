@@ -128,7 +128,7 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | `make model` | compiles `model/varsub_model.va` with OpenVAF into `build/model/varsub_model.osdi` |
 | `make layout` | the GDS of each drawn cell, from its script in `layout/`, into `build/gds/` |
 | `make pictures` | the layout pictures in `doc/`, from the GDS |
-| `make plots RUN=... RUN_FOLDER=...` | the datasheet's plots in `doc/`, from the run folder of a whole `signoff run` of `signoff/varsub.toml`, named by `RUN` |
+| `make plots RUN=... RUN_FOLDER=...` | runs the plots bench at tt, then draws the datasheet's plots in `doc/` from it and from the run folder of a whole `signoff run` of `signoff/varsub.toml`, named by `RUN` |
 | `make check` | the pytest tests, then the GDS, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make results` | writes the table above from the last `signoff run` |
 | `make aggressor-long` | the aggressor bench over five tau_F at every corner, kept in `doc/aggressor_long.txt` |
@@ -140,11 +140,13 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 `make check` is the test command that CI runs. To run one bench at one corner
 while you work, use `signoff sim signoff/varsub.toml BENCH --corner tt`.
 
-The aggressor bench is the longest run. It holds the time step to 20 ps over
-2.8 us (200 ns quiet, then the bank for three tau_F of the slowest corner's
-output filter). With KLU and gear integration it took 541 to 595 s at the
-five corners in the local run on commit 2d7c326, one ngspice thread each.
+The aggressor bench is the longest run. It holds the time step to at most
+100 ps over 2.8 us (200 ns quiet, then the bank for three tau_F of the slowest
+corner's output filter), and ngspice shortens it at each edge. With KLU and
+gear integration, `signoff sim signoff/varsub.toml aggressor` took 386 to
+407 s a corner with the five corners in parallel, one ngspice thread each
+(see the design notes, "Aggressor over its time-out on a slower machine").
 `make aggressor-long` runs the bank for five tau_F at every corner and keeps
 its record, failures included, in `doc/aggressor_long.txt`. Its last run, on
-the extracted netlists of commit 1699e61, reads a deviation of 0.27 to 0.68%,
-the same as the three tau_F of the CI bench.
+the extracted netlists of commit 1699e61 and at the earlier 20 ps step, reads
+a deviation of 0.27 to 0.68%, the same as the three tau_F of the CI bench.
