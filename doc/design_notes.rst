@@ -485,4 +485,6 @@ Aggressor over its time-out on a slower machine
   the five corners in parallel (``signoff sim signoff/varsub.toml
   aggressor``) took 386 to 407 s a corner and read a deviation of 0.27 to
   0.68% (0.4757% at tt against 0.4751% at 20 ps) and a ripple of 99.85 mV at
-  tt against 99.57 mV.
+  tt against 99.57 mV. In the CI run on commit e7014b6 (.ci/run on a clean
+  clone, wall time 1058 s) each corner took 484 to 503 s beside the other
+  benches.

@@ -293,7 +293,8 @@ Review of the first release
        each, wall time bounding CPU time), and 522 to 545 s in the CI run on
        commit 089eb14, under the 10-minute budget. On a slower machine the
        same 20 ps step took about 16 minutes at tt alone; with the step at
-       most 100 ps the five corners took 386 to 407 s (see DR7).
+       most 100 ps the five corners took 386 to 407 s (see DR7), and 484 to
+       503 s in the CI run on commit e7014b6.
    * - DR25
      - At ss_cold the start-up released, the output rose to about 8 uA and
        fell back to zero before it settled.

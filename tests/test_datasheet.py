@@ -32,6 +32,13 @@ stretch = true
 
 CONFIG = """include = "signoff/demo.limits.toml"
 
+[library]
+cells = ["core", "output"]
+
+[[cell]]
+name = "core"
+layout = "build/gds/core.gds"
+
 [[spec]]
 name = "model_iref_typical"
 about = "Output current of the model"
@@ -57,24 +64,24 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 VALUES = """row,where,value,unit,netlist
-iref,tt vload=0.2,9.59,uA,extracted
-iref,tt vload=1.0,9.58,uA,extracted
-iref,ss_cold vload=0.2,12.2,uA,extracted
-iref,ff_hot vload=1.0,7.7,uA,extracted
-supply_rejection,tt,16.2,dB,extracted
-supply_rejection,ss_cold,15.4,dB,extracted
-supply_rejection,ff_hot,16.8,dB,extracted
-model_iref_typical,tt,9.6014,uA,extracted
-model_temperature,tt,0.56,%,extracted
-model_temperature,ff_hot,1.39,%,extracted
+iref,tt vload=0.2,9.59,uA,schematic
+iref,tt vload=1.0,9.58,uA,schematic
+iref,ss_cold vload=0.2,12.2,uA,schematic
+iref,ff_hot vload=1.0,7.7,uA,schematic
+supply_rejection,tt,16.2,dB,schematic
+supply_rejection,ss_cold,15.4,dB,schematic
+supply_rejection,ff_hot,16.8,dB,schematic
+model_iref_typical,tt,9.6014,uA,schematic
+model_temperature,tt,0.56,%,schematic
+model_temperature,ff_hot,1.39,%,schematic
 """
 
 
-def project(tmp_path, values=VALUES, table=TABLE):
+def project(tmp_path, values=VALUES, table=TABLE, config_text=CONFIG):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "demo.limits.toml").write_text(LIMITS)
     config = tmp_path / "signoff" / "demo.toml"
-    config.write_text(CONFIG)
+    config.write_text(config_text)
     folder = tmp_path / "build" / "demo"
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
@@ -116,6 +123,21 @@ def test_table_known_answer(tmp_path):
     assert rows["Supply rejection at 1 MHz"][7] == "missed (stretch)"
     assert rows["Output current of the model"][6] == "model"
     assert rows["Model against the transistors"][6] == "model against extraction"
+
+
+@pytest.mark.parametrize("label, drawn, source", [
+    ("schematic", True, "extraction"),
+    ("schematic", False, "schematic"),
+    ("layout", False, "extraction"),
+], ids=["partly_drawn", "nothing_drawn", "drawn_cell_alone"])
+def test_source_follows_the_configuration(tmp_path, label, drawn, source):
+    values = VALUES.replace(",schematic\n", f",{label}\n")
+    config_text = CONFIG if drawn else CONFIG.replace('layout = "build/gds/core.gds"\n', "")
+    status, sheet = write(tmp_path, values=values, config_text=config_text)
+    assert status == 0
+    rows = {row[0]: row for row in rows_of(sheet.read_text())}
+    assert rows["Output current"][6] == source
+    assert rows["Model against the transistors"][6] == f"model against {source}"
 
 
 @pytest.mark.parametrize("first, last", [("5.0", "15.0"), ("15.0", "5.0")])
