@@ -1,0 +1,77 @@
+* Varsub supply ripple paths
+
+.include ip/varsub.spice
+.param vload=1.0
+
+vsup vdd 0 dc {vdd} ac 1
+
+* Wire the four blocks as the top level does, with meters at the subtraction
+* The subtraction's vss pin carries the N copy and its 1.25 uA cascode bias branch,
+* and its vdd pin the M copy and the same bias branch. vx carries the current that
+* the subtraction draws out of the output block's diode.
+xcores vdd 0 vdd en_b kick_a kick_b pa na pb nb varsub_cores
+xstartup vdd 0 vdd en_b na nb kick_a kick_b varsub_startup
+xsubtract sub_vdd sub_vss en_b pa na pb sub_x varsub_subtract
+xoutput vdd 0 vdd en_b na x iout varsub_output
+vsub_vdd vdd sub_vdd 0
+vsub_vss sub_vss 0 0
+vx x sub_x 0
+vload iout 0 {vload}
+
+* top-level wire loads
+cw_na na 0 40f
+cw_pa pa vdd 30f
+cw_pb pb vdd 40f
+cw_x sub_x 0 40f
+cw_en_b en_b 0 20f
+
+.control
+set num_threads=1
+op
+let iref = i(vload)
+let ix_dc = i(vx)
+let in_dc = i(vsub_vss)
+let im_dc = i(vsub_vdd)
+let iref_ua = iref * 1e6
+let n_ua = in_dc * 1e6
+let m_ua = im_dc * 1e6
+echo "iref_ua = $&iref_ua"
+echo "n_pin_ua = $&n_ua"
+echo "m_pin_ua = $&m_ua"
+
+* ripple for 1 V on the supply
+ac dec 10 1e3 1e7
+let x_pct = mag(i(vx)) / abs(op1.iref) * 100
+let x_deg = cph(i(vx)) * 180 / pi
+let out_pct = mag(i(vload)) / abs(op1.iref) * 100
+let out_deg = cph(i(vload)) * 180 / pi
+let n_pct = mag(i(vsub_vss)) / abs(op1.in_dc) * 100
+let n_deg = cph(i(vsub_vss)) * 180 / pi
+let m_pct = mag(i(vsub_vdd)) / abs(op1.im_dc) * 100
+let m_deg = cph(i(vsub_vdd)) * 180 / pi
+let pa_mv = mag(v(pa) - v(vdd)) * 1e3
+let pb_mv = mag(v(pb) - v(vdd)) * 1e3
+let na_mv = mag(v(na)) * 1e3
+let nb_mv = mag(v(nb)) * 1e3
+let vddf_pct = mag(v(xoutput.vdd_f)) * 100
+let xf_mv = mag(v(x) - v(xoutput.vdd_f)) * 1e3
+let gate_mv = mag(v(xoutput.out_gate) - v(xoutput.vdd_f)) * 1e3
+let cascode_mv = mag(v(xoutput.cascode) - v(xoutput.vdd_f)) * 1e3
+
+* print at 1 kHz, 100 kHz, 1 MHz and 10 MHz, points 0, 20, 30 and 40 of the sweep
+let point = vector(4)
+let point[1] = 20
+let point[2] = 30
+let point[3] = 40
+let k = 0
+foreach label 1khz 100khz 1mhz 10mhz
+  let j = point[k]
+  foreach name x_pct x_deg out_pct out_deg n_pct n_deg m_pct m_deg pa_mv pb_mv na_mv nb_mv vddf_pct xf_mv gate_mv cascode_mv
+    let value = {$name}[j]
+    echo "{$name}_$label = $&value"
+  end
+  let k = k + 1
+end
+.endc
+
+.end
