@@ -57,21 +57,38 @@ xcopy20 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 
 xcopy_cascode1 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=2.9 as=5.8 pd=20.29 ps=40.58 $ short L for a low V_SG, and one shared drain strip keeps the iout junction to vdd_f under 11 fF
 xcopy_cascode2 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=2.9 as=5.8 pd=20.29 ps=40.58
 
-* Filter the copy gates
+* Filter the copy gates in two sections
 * Tie the R_F bodies to vdd_f (an nwell under the resistor), not vss. With the bodies on
 * vss, out_gate moves twice as far against vdd_f at 1 MHz (0.8 mV per volt of ripple).
 xr_f1 x filter1 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30 $ 4 x 30 um at 0.35 um, about 123 kohm
 xr_f2 filter1 filter2 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
 xr_f3 filter2 filter3 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
-xr_f4 filter3 out_gate vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
-xc_f out_gate vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF plus 2.9 pF of copy gates gives tau_F near 0.71 us at tt (output_block)
+xr_f4 filter3 filter_mid vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xc_mid filter_mid vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF between the sections; a 185 kohm second section gained under 1 dB at 1 MHz and slowed the enable settling by 3 us
+xr_f5 filter_mid filter5 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30 $ second section of the same four strips
+xr_f6 filter5 filter6 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xr_f7 filter6 filter7 vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xr_f8 filter7 out_gate vdd_f sky130_fd_pr__res_high_po w=0.35 l=30
+xc_f out_gate vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF plus 2.9 pF of copy gates
 
-* Bias the cascodes from na
+* Bias the cascodes from a filtered na
+* Unfiltered, the bias units carry na's ripple into the cascode node, which then moves
+* 60 mV per volt of ripple against vdd_f at 1 MHz and reaches iout through copy_drain.
+xr_b1 na bias_filter1 vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 8 x 30 um, about 246 kohm, with C_B and the unit gates the pole near 200 kHz
+xr_b2 bias_filter1 bias_filter2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_b3 bias_filter2 bias_filter3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_b4 bias_filter3 bias_filter4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_b5 bias_filter4 bias_filter5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_b6 bias_filter5 bias_filter6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_b7 bias_filter6 bias_filter7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xr_b8 bias_filter7 na_b vss sky130_fd_pr__res_high_po w=0.35 l=30
+xc_b na_b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF to vss, so na_b stays quiet against the units' sources
+
 xbias_top bias_mid cascode vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode half of the self-cascode, sets about 0.18 V across the mirror units at ss_cold
 xbias_cascode bias_drain cascode bias_mid vdd_f sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of the copy cascode at a quarter of its current
 xbias_switch bias_drain en cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sits in the diode drain, so its drop does not reach the cascode bias
-xbias_unit1 cascode na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core units, 2.5 uA of bias
-xbias_unit2 cascode na vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_unit1 cascode na_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core units, 2.5 uA of bias
+xbias_unit2 cascode na_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xc_cascode cascode vdd_f sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, small enough for 2.5 uA to bring the node down before x loses its diode at power-up
 
 * Hold the output off while en is low

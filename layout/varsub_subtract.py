@@ -49,6 +49,14 @@ PMOS_ROWS = [
 ]
 
 
+# Gate filter strips under the NMOS rows, left to right, a dummy at each end; each chain of four
+# enters and leaves at the top
+FILTERS = ["dummy", *(f"xr_n{index}" for index in range(1, 5)), *(f"xr_m{index}" for index in range(1, 5)), "dummy"]
+FILTER_PITCH = 2500
+FILTER_WIDTH = 350
+LANE_PITCH = 600
+
+
 # Placement
 
 def row_devices(row, schematic):
@@ -178,8 +186,46 @@ def choose_trunks(intervals):
     return chosen
 
 
+def filter_ends(elements):
+    """Net at the bottom and the top end of each filter strip, so that both ends of a chain are at the top."""
+    ends, position = {}, {}
+    for name in FILTERS:
+        if name == "dummy":
+            continue
+        element = elements[name]
+        if element.nets[2:] != ["vss"] or nm(float(element.params["w"])) != FILTER_WIDTH:
+            raise SystemExit(f"{name} is not a {FILTER_WIDTH} nm strip over vss")
+        chain = name.rstrip("0123456789")
+        index = position[chain] = position.get(chain, -1) + 1
+        first, second = element.nets[:2]
+        ends[name] = (second, first) if index % 2 == 0 else (first, second)
+    return ends
+
+
+def draw_filters(canvas, elements, bottom):
+    """Draw the filter strips from height bottom: their pads by net and side, the dummies' pads and the extent."""
+    ends = filter_ends(elements)
+    length = max(nm(float(elements[name].params["l"])) for name in ends)
+    left = units.snap(-(len(FILTERS) - 1) * FILTER_PITCH // 2)
+    y = units.snap(bottom + units.SLOT_HEAD + 400)
+    pins, dummies, shapes = collections.defaultdict(list), [], []
+    for position, name in enumerate(FILTERS):
+        x = left + position * FILTER_PITCH
+        if name == "dummy":
+            strip = units.poly_resistor(canvas, "res_high_po", FILTER_WIDTH, length, x, y)
+            dummies.append((position, strip))
+        else:
+            strip = units.poly_resistor(canvas, "res_high_po", FILTER_WIDTH, nm(float(elements[name].params["l"])), x, y)
+            low_net, high_net = ends[name]
+            pins[low_net, "bottom"].append(strip.ends["a"])
+            pins[high_net, "top"].append(strip.ends["b"])
+        shapes.append((None, strip.bbox))
+    return pins, dummies, units.extent_of(shapes)
+
+
 def build():
-    schematic = units.transistors(units.read_subcircuit(SCHEMATIC, CELL))
+    elements = units.read_subcircuit(SCHEMATIC, CELL)
+    schematic = units.transistors(elements)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
@@ -188,8 +234,37 @@ def build():
     # Place the NMOS rows inside a p-tap ring and the PMOS rows above, inside an n-tap ring
     count = sum(len(row.devices) for row in NMOS_ROWS + PMOS_ROWS)
     print(f"placing {count} units from {SCHEMATIC.relative_to(ROOT)}")
-    nmos, nmos_extent = place_group(canvas, NMOS_ROWS, schematic, 0)
-    p_ring = units.ring(canvas, "p", nmos_extent.grown(RING_CLEARANCE))
+
+    # Draw the filter strips at the bottom, joined in chains by met1 at their ends, with a lane for each chain end above
+    pins, dummies, filter_extent = draw_filters(canvas, elements, 0)
+    terminals = {}
+    for (net, side), pads in pins.items():
+        if len(pads) == 2:
+            pads.sort(key=lambda pad: pad.x1)
+            if pads[1].x1 - pads[0].x2 > FILTER_PITCH:
+                raise SystemExit(f"the {net} join spans more than one strip")
+            canvas.box("met1", pads[0].joined(pads[1]))
+        elif side == "top":
+            terminals[net] = pads[0]
+        else:
+            raise SystemExit(f"filter end {net} is at the bottom")
+    lane_y = {net: units.snap(filter_extent.y2 + 500 + index * LANE_PITCH)
+              for index, net in enumerate(sorted(terminals, key=lambda net: terminals[net].x1))}
+    lanes_top = max(lane_y.values()) + LANE_PITCH
+    print("filter chain ends: " + ", ".join(f"{net} on the lane at {y / 1000:g} um" for net, y in lane_y.items()))
+
+    tap_bottom = lanes_top + 200
+    nmos, nmos_extent = place_group(canvas, NMOS_ROWS, schematic, tap_bottom + units.TAP_WIDTH + RING_CLEARANCE)
+    p_ring = units.ring(canvas, "p", nmos_extent.joined(filter_extent).grown(RING_CLEARANCE))
+
+    # Cross the ring with a tap strip between the lanes and the NMOS rows, which keeps every n-diffusion near a tap
+    units.tap_strip(canvas, "p", Box(p_ring.inner.x1, tap_bottom, p_ring.inner.x2, tap_bottom + units.TAP_WIDTH))
+
+    # Tie the dummy strips to the ring beside them
+    for position, strip in dummies:
+        side = p_ring.sides["left" if position == 0 else "right"]
+        for pad in strip.ends.values():
+            canvas.box("met1", Box(min(pad.x1, side.x1), pad.y1, max(pad.x2, side.x2), pad.y2))
     pmos_bottom = p_ring.outer.y2 + WELL_GAP + units.NWELL_OVER_TAP + units.TAP_WIDTH + RING_CLEARANCE
     pmos, pmos_extent = place_group(canvas, PMOS_ROWS, schematic, pmos_bottom)
     n_ring = units.ring(canvas, "n", pmos_extent.grown(RING_CLEARANCE))
@@ -215,6 +290,8 @@ def build():
         rows_of[net].add(row_name)
     for bar in bars:
         rows_of[bar.net].add(bar.row)
+    for net in terminals:
+        rows_of[net].add("filters")
     if missing := [port for port in PORTS if port not in rows_of]:
         raise SystemExit(f"ports with no device: {missing}")
     low = max(p_ring.inner.x1, n_ring.inner.x1) + 500
@@ -243,6 +320,15 @@ def build():
             units.via(canvas, trunks[net], y, "met2", "met3", pads=False)
             reach[net].append(y)
         units.run(canvas, "met2", min(xs), y, max(xs), y, units.MET2_TRACK, units.TRACK_END)
+
+    # Take each chain end up its lane to its trunk
+    for net, pad in terminals.items():
+        y = lane_y[net]
+        canvas.box("met1", Box(pad.cx - 150, pad.y1, pad.cx + 150, y + 160))
+        units.via(canvas, pad.cx, y, "met1", "met2")
+        units.run(canvas, "met2", pad.cx, y, trunks[net], y, units.MET2_TRACK)
+        units.via(canvas, trunks[net], y, "met2", "met3")
+        reach[net].append(y)
 
     # Draw the gate runs with their stacks up to the trunks
     for bar in bars:
