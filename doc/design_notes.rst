@@ -71,9 +71,16 @@ Sixteen units of core A's m1 sink N*I1 from x through a wide-swing NMOS
 cascode, and eight units of core B's PMOS source M*I2 into x through a PMOS
 cascode. The output block mirrors the difference 1:1 into IOUT with a
 wide-swing cascoded PMOS mirror on vdd_f, which is filtered from vdd by
-1.5 kohm and 20 pF (pole near 5 MHz). The output gates are reached through R_F
-(about 123 kohm) and held to vdd_f by C_F (2.5 pF) plus 2.9 pF of gate, so
-tau_F is 0.55 to 0.85 us over the corners.
+1.5 kohm and 20 pF (pole near 5 MHz). The output gates are reached through two
+R-C sections: 123 kohm to a 2.5 pF capacitor on vdd_f, then another 123 kohm
+to C_F (2.5 pF) plus 2.9 pF of gate. tau_F, from the -3 dB point of the
+output's block bench, is 1.26 to 1.99 us over the corners.
+
+The N and M copies take their gates through 92 kohm each (four 22.5 um strips
+of high-resistance poly), so the copies' own gate capacitance (3.8 pF and
+2 pF) filters the ripple of na and pb outside the core loops. The cascode
+gates of the M copy stay on pb. The output's cascode bias units take na
+through 246 kohm and 2.5 pF to vss. See "Supply rejection" for the reasons.
 
 Block benches at the corners
 ----------------------------
@@ -233,6 +240,146 @@ with ``--schematic``) prints V_DS - V_DSsat of one unit of each group at
 ss_cold: at least 141 mV on every cascode and copy except p1 and p2 of both
 cores (50 to 54 mV) and the M copy (60 mV). Those three sit under a cascode,
 so their V_SD is set by the cascode's V_SG and does not fall with the supply.
+
+Supply rejection
+----------------
+
+The specification's stretch row asks for 30 dB at 1 MHz. The first three
+attempts (see "Design failures") resized the cores and reached 15.4 to
+16.8 dB on the extracted netlists. The fourth attempt started from a probe
+bench, psrr_paths, that wires the four blocks as the top level does, with
+0 V sources in the subtraction's vdd and vss pins and between the subtraction
+and the output at x. Its figures are for 1 V of ripple on vdd, load at 1.0 V.
+The N and M columns are the subtraction's pin currents (each copy with the
+1.25 uA cascode bias branch) over their DC values, with their phase against
+vdd. Before any change (``signoff sim signoff/varsub.toml psrr_paths`` on
+commit 9359aed, extracted varsub_cores and varsub_subtract):
+
+=======  ====================  ==========  ==========  ==========  =============  ===============
+Ripple   Quantity (per volt)   tt          ss_cold     ff_hot      ff_hot_lowvdd  ss_cold_highvdd
+=======  ====================  ==========  ==========  ==========  =============  ===============
+1 kHz    x current, % of Iref  0.16        1.18        0.07        0.13           0.86
+         IOUT, % of Iref       0.26        1.32        0.10        0.10           0.96
+         N copy, % (deg)       1.2 (3)     1.8 (2)     1.0 (3)     1.2 (3)        1.4 (2)
+         M copy, % (deg)       2.1 (1)     2.2 (1)     2.2 (1)     2.6 (1)        1.8 (1)
+         pa against vdd, mV    0.6         0.5         0.7         0.7            0.5
+         pb against vdd, mV    1.6         1.5         1.9         2.1            1.3
+         na against vss, mV    0.5         0.7         0.5         0.6            0.6
+100 kHz  x current, % of Iref  7.52        8.81        6.53        9.38           5.91
+         IOUT, % of Iref       7.36        8.53        6.50        8.80           6.02
+         N copy, % (deg)       5.3 (76)    5.8 (71)    5.0 (76)    7.3 (78)       4.0 (69)
+         M copy, % (deg)       3.8 (58)    4.0 (57)    3.9 (58)    5.7 (65)       2.7 (50)
+         pa against vdd, mV    1.9         1.7         2.0         2.8            1.2
+         pb against vdd, mV    2.1         1.9         2.4         3.2            1.5
+         na against vss, mV    2.3         2.1         2.5         3.5            1.5
+1 MHz    x current, % of Iref  70.37       87.15       57.02       83.42          56.56
+         IOUT, % of Iref       15.53       16.94       14.72       14.40          15.74
+         N copy, % (deg)       53.7 (66)   57.9 (69)   49.7 (64)   68.8 (51)      38.0 (75)
+         M copy, % (deg)       41.1 (77)   38.0 (79)   44.4 (72)   57.1 (60)      24.9 (86)
+         pa against vdd, mV    22.4        19.7        24.0        35.9           13.0
+         pb against vdd, mV    21.2        16.3        27.2        33.0           10.9
+         na against vss, mV    23.1        20.9        24.8        33.5           14.4
+10 MHz   x current, % of Iref  108.46      139.63      91.86       102.78         122.48
+         IOUT, % of Iref       6.38        7.72        5.57        6.25           7.07
+         N copy, % (deg)       106.7 (51)  121.4 (45)  96.9 (55)   123.0 (61)     100.3 (42)
+         M copy, % (deg)       180.0 (78)  183.4 (75)  175.1 (80)  243.0 (82)     136.3 (74)
+         pa against vdd, mV    65.7        70.8        60.6        68.3           60.2
+         pb against vdd, mV    32.8        35.4        30.6        30.3           33.1
+         na against vss, mV    27.6        30.6        26.2        26.0           29.2
+=======  ====================  ==========  ==========  ==========  =============  ===============
+
+At 1 MHz the copies move 38 to 69% of their currents nearly in phase, so the
+current at x moves 57 to 87% of Iref, and the single output pole (about
+220 kHz) removes only 13 to 14 dB of it. The attempts below were lab runs of
+that deck's run folders with ngspice, with ideal resistors and capacitors
+added. The subtraction was taken from its schematic, except in the first,
+third and fourth rows, which kept its extraction. The figure is the
+rejection at 1 MHz in dB at tt, ss_cold, ff_hot, ff_hot_lowvdd and
+ss_cold_highvdd.
+
+===========================================================  ==============================
+Change                                                       Rejection at 1 MHz (dB)
+===========================================================  ==============================
+Copy gates filtered, 200 kohm and 2 pF added to each         29.5, 28.0, 29.7, 28.9, 29.5
+Copy gates filtered, 100 kohm and their own gates alone      28.3, 26.9, 29.0, 28.8, 27.2
+Second output section, 200 kohm and 2.5 pF                   34.2, 32.4, 34.2, 39.0, 31.9
+Second output section and 4 pF on the output cascode node    30.8, 29.5, 31.1, 33.2, 29.7
+Copy gates 200 kohm and the second section                   35.2, 32.2, 37.0, 32.7, 36.6
+Copy gates 100 kohm and the second section                   37.7, 34.3, 39.8, 34.3, 40.2
+Copy gates 200 kohm, second section, 4 pF on the cascode     38.0, 34.8, 39.7, 36.6, 38.3
+Out_gate and the cascode node held ideal, copies filtered    39.0, 37.4, 40.8, 36.7, 41.5
+Second section and the cascode bias filter, no copy filters  31.5, 30.1, 32.0, 34.0, 30.2
+Copy filters and the cascode bias filter, no second section  28.8, 27.2, 29.4, 27.7, 28.9
+Copy 100 kohm, second section, bias filter 200 kohm, 2.5 pF  42.9, 37.3, 44.9, 40.4, 41.7
+Copy 92 kohm, second 123 kohm, bias filter 246 kohm, 2.5 pF  43.1, 38.0, 43.6, 43.5, 39.5
+===========================================================  ==============================
+
+Two findings shaped the choice. Stronger copy filters cut the ripple at x
+further but did not always raise the rejection, because what is left at the
+output is the sum of the gate path and a direct path at the output device,
+and their phases differ by corner. With out_gate held ideal, the direct path
+was 1.5 to 2.8% of Iref. About half of it came from the output cascode node,
+which moved 60 mV against vdd_f for each volt at 1 MHz. An AC probe of the
+currents into that node at tt showed 1.2 uA of ripple in the two bias units
+on na, because na moves 23 mV against vss at 1 MHz and the units have about
+50 uS of transconductance. Filtering na into those units cut the cascode
+node's ripple to 18 to 27 mV and gave the largest single gain.
+
+The committed design uses all three: the copy filters in varsub_subtract, the
+second section in varsub_output and the bias filter there. The output's
+estimated wire loads were kept as they were. After the change
+(``signoff sim signoff/varsub.toml psrr_paths`` on commit 9ca2f52):
+
+=======  ====================  ==========  ==========  ==========  =============  ===============
+Ripple   Quantity (per volt)   tt          ss_cold     ff_hot      ff_hot_lowvdd  ss_cold_highvdd
+=======  ====================  ==========  ==========  ==========  =============  ===============
+1 kHz    x current, % of Iref  0.16        1.18        0.06        0.13           0.86
+         IOUT, % of Iref       0.26        1.32        0.11        0.11           0.96
+         N copy, % (deg)       1.2 (3)     1.8 (2)     1.0 (3)     1.2 (3)        1.4 (2)
+         M copy, % (deg)       2.1 (1)     2.2 (1)     2.2 (1)     2.6 (1)        1.8 (1)
+         pa against vdd, mV    0.6         0.5         0.7         0.7            0.5
+         pb against vdd, mV    1.6         1.5         1.9         2.1            1.3
+         na against vss, mV    0.5         0.7         0.5         0.6            0.6
+100 kHz  x current, % of Iref  7.03        8.15        6.20        8.62           5.59
+         IOUT, % of Iref       5.51        6.05        5.19        5.93           4.93
+         N copy, % (deg)       5.5 (67)    6.1 (62)    5.2 (68)    7.4 (68)       4.1 (62)
+         M copy, % (deg)       4.3 (60)    4.6 (59)    4.3 (59)    6.3 (65)       3.1 (54)
+         pa against vdd, mV    1.9         1.7         2.0         2.8            1.2
+         pb against vdd, mV    2.1         1.9         2.4         3.2            1.5
+         na against vss, mV    2.3         2.1         2.5         3.4            1.5
+1 MHz    x current, % of Iref  19.48       23.65       16.14       21.78          20.90
+         IOUT, % of Iref       0.71        1.28        0.84        0.93           1.51
+         N copy, % (deg)       25.7 (46)   26.8 (47)   24.8 (44)   31.1 (41)      20.7 (48)
+         M copy, % (deg)       34.4 (58)   31.9 (59)   37.0 (56)   42.9 (48)      23.9 (67)
+         pa against vdd, mV    20.8        18.4        22.2        34.1           12.4
+         pb against vdd, mV    20.6        16.0        26.2        32.5           10.9
+         na against vss, mV    20.9        18.9        22.2        32.0           13.1
+10 MHz   x current, % of Iref  56.76       67.60       49.82       59.39          53.32
+         IOUT, % of Iref       6.35        6.79        6.10        6.43           6.29
+         N copy, % (deg)       78.8 (68)   85.1 (64)   73.1 (70)   98.8 (73)      64.9 (63)
+         M copy, % (deg)       165.2 (85)  162.7 (83)  164.2 (86)  231.2 (87)     118.4 (82)
+         pa against vdd, mV    78.9        84.6        73.9        78.6           76.0
+         pb against vdd, mV    47.5        49.4        45.6        48.1           44.1
+         na against vss, mV    50.8        55.4        48.6        51.7           51.4
+=======  ====================  ==========  ==========  ==========  =============  ===============
+
+The psrr bench on the same tree reads 43.0, 37.9, 41.5, 40.7 and 36.4 dB at
+1 MHz (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_highvdd), against the
+specification's 30 dB.
+
+Note that 1 MHz now sits in a notch. Between 100 kHz and 100 MHz the
+rejection is 22 to 26 dB at every corner, except near 1 MHz, where the gate
+path, which lags by two filter poles, cancels part of the direct path. At tt
+the curve falls to 24.2 dB at 160 kHz, rises to 43.0 dB at 1 MHz and falls
+again to 24 dB at 10 MHz (psrr bench, tt, commit 9ca2f52). Below about
+300 kHz the gate path dominates, because the filter poles are near 100 to
+450 kHz. Above about 5 MHz the floor is the output cascode's drain
+capacitance (about 20 fF of junction and overlap) to nodes that follow vdd_f,
+behind the supply filter's 5 MHz pole. Halving the output cascodes' width
+raised the 10 MHz figure by 3 dB and lowered the 1 MHz figure by 3 to 4 dB
+in the lab, so it was not taken. A broadband 30 dB would need lower filter
+poles, which the enable settling row does not allow (see "Enable settling
+slowed by the second section"), and less capacitance at iout.
 
 Design failures
 ---------------
@@ -488,3 +635,13 @@ Aggressor over its time-out on a slower machine
   tt against 99.57 mV. In the CI run on commit e7014b6 (.ci/run on a clean
   clone, wall time 1058 s) each corner took 484 to 503 s beside the other
   benches.
+
+Enable settling slowed by the second section
+  With a second section of 185 kohm (six strips), the enable bench read
+  11.8 to 18.1 us over the corners (ss_cold the longest), against 4.5 to
+  7.4 us before, and tau_F rose to 1.9 us at tt. The output gate starts at
+  vdd_f while disabled and must swing about 1 V, and the output current is
+  within 1% only when out_gate is within about half a millivolt of its final
+  value, so the settling takes about seven time constants. A second section
+  of 123 kohm (four strips) lost under 1 dB at 1 MHz in the lab, and reads
+  10.0 to 15.5 us in the enable bench with tau_F of 1.26 to 1.99 us.
