@@ -2,15 +2,20 @@ Varsub digital aggressor
 
 .include ip/varsub.spice
 
-* Run the bank for three tau_F of the slowest corner's output filter (0.85 us)
+* Run the bank for 4.7 tau of the slowest corner's output filter
+* Through two equal poles the rectified shift comes within 5% of its final value after about
+* 4.7 tau, where one pole needs three. tau_f holds today's single-pole 0.85 us until the
+* second pole is in, so tbank reads 4.0 us. make aggressor-long overrides tbank by name.
+.param tau_f=0.85u
 .param tquiet=200n
-.param tbank=2.6u
+.param tbank={4.7*tau_f}
 .param tstop={tquiet+tbank}
 .param window=200n
 .param vload=1.0
 
 * Size the bank once for every corner
 * Ten buffers at 2.5 pF each give 100 mV peak-to-peak at typical.
+.param buffers=10
 .param cload=2.5p
 
 * Feed the shared rail
@@ -25,26 +30,14 @@ vclock source 0 pulse(0 {vdd} {tquiet} 200p 200p {10n-200p} 20n)
 xclock source 0 0 supply supply clock sky130_fd_sc_hd__clkbuf_4
 
 * Switch the buffer bank
-xbuffer1 clock 0 0 rail rail out1 sky130_fd_sc_hd__buf_16
-xbuffer2 clock 0 0 rail rail out2 sky130_fd_sc_hd__buf_16
-xbuffer3 clock 0 0 rail rail out3 sky130_fd_sc_hd__buf_16
-xbuffer4 clock 0 0 rail rail out4 sky130_fd_sc_hd__buf_16
-xbuffer5 clock 0 0 rail rail out5 sky130_fd_sc_hd__buf_16
-xbuffer6 clock 0 0 rail rail out6 sky130_fd_sc_hd__buf_16
-xbuffer7 clock 0 0 rail rail out7 sky130_fd_sc_hd__buf_16
-xbuffer8 clock 0 0 rail rail out8 sky130_fd_sc_hd__buf_16
-xbuffer9 clock 0 0 rail rail out9 sky130_fd_sc_hd__buf_16
-xbuffer10 clock 0 0 rail rail out10 sky130_fd_sc_hd__buf_16
-cload1 out1 0 {cload}
-cload2 out2 0 {cload}
-cload3 out3 0 {cload}
-cload4 out4 0 {cload}
-cload5 out5 0 {cload}
-cload6 out6 0 {cload}
-cload7 out7 0 {cload}
-cload8 out8 0 {cload}
-cload9 out9 0 {cload}
-cload10 out10 0 {cload}
+* One instance with m and one load stand for ten buffers, each with its own load, and run
+* about three times faster. ngspice passes m only into subcircuits that some X line calls
+* with m itself, so the cell's two transistor types are called once here with m=1, tied
+* off. Without those two lines the bank runs as one buffer (12 mV of ripple at tt).
+xbank clock 0 0 rail rail out sky130_fd_sc_hd__buf_16 m={buffers}
+cload out 0 {buffers*cload}
+xcarry_n 0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+xcarry_p 0 0 0 0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 
 * Load the reference
 xdut rail 0 rail iout varsub
@@ -75,6 +68,10 @@ vload iout 0 {vload}
 .control
 set num_threads=1
 run
+
+* Log the analysis CPU time
+rusage time
+
 set wr_singlescale
 set wr_vecnames
 wrdata aggressor.dat v(rail) i(vload)
