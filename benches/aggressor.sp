@@ -69,7 +69,8 @@ vload iout 0 {vload}
 set num_threads=1
 run
 
-* Log the analysis CPU time
+* Log the analysis time
+* ngspice reports wall time here. The run has one thread, so it bounds the CPU time.
 rusage time
 
 set wr_singlescale

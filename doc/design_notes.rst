@@ -488,3 +488,65 @@ Aggressor over its time-out on a slower machine
   tt against 99.57 mV. In the CI run on commit e7014b6 (.ci/run on a clean
   clone, wall time 1058 s) each corner took 484 to 503 s beside the other
   benches.
+
+Aggressor bank as one instance
+  One buf_16 instance with m=10 had read 12 mV of ripple (see "Aggressor run
+  over its CPU budget on the extracted netlists"). ngspice carries an X line's
+  m into a subcircuit by giving the subcircuit a parameter m and each device
+  line inside it m={m}, but only for subcircuits that some X line calls with m
+  itself. The kit's transistors are subcircuits (sky130_fd_pr__nfet_01v8 and
+  sky130_fd_pr__pfet_01v8_hvt) that the cell calls without m, so the
+  multiplier stopped at the cell's own lines and the bank ran as one buffer. A
+  plain test deck with two levels of subcircuits behaved the same, and one
+  more call of the inner subcircuit with m=1 anywhere in the deck let the
+  multiplier reach it. The bench now calls the two transistor types once with
+  m=1, tied to ground, and runs the bank as one instance with m=10 and one
+  25 pF load. Without those two lines it reads 12.1 mV at tt again (bank on
+  for 0.3 us), so the ripple row at tt catches a lost multiplier. The bench
+  draws no mismatch samples, so the one draw that m gives all ten buffers does
+  not matter.
+
+  With the bank on for 0.3 us, ``signoff sim signoff/varsub.toml aggressor
+  --corner tt,ss_cold_highvdd --at tbank=0.3e-6`` was run on commit 9359aed
+  (ten instances) and on commit ed62f6a (one instance). The CPU times are
+  user plus system time of each run folder's deck rerun by hand with
+  ``ngspice -b``, the two benches side by side.
+
+  ==========================  =========  =========  ================  ================
+  Figure                      tt, ten    tt, one    ss_cold_highvdd,  ss_cold_highvdd,
+                                                    ten               one
+  ==========================  =========  =========  ================  ================
+  Deviation (%)               0.59888    0.59878    0.80412           0.80453
+  Rail ripple (mV)            99.852     99.934     100.14            100.18
+  Quiet Iref (uA)             9.5865     9.5865     12.136            12.136
+  CPU time, rerun (s)         21.0       9.5        21.3              8.6
+  Wall time in the run (s)    21         10         21                10
+  ==========================  =========  =========  ================  ================
+
+  The deviation moved by 0.02% (tt) and 0.05% (ss_cold_highvdd) of itself.
+  The bank now runs for 4.7 tau_f of the slowest corner, the length through
+  two equal poles (DR28), with tau_f held at 0.85 us until the second pole is
+  in. The whole bench at the five corners, ``signoff sim -j 3
+  signoff/varsub.toml aggressor`` on commit ed62f6a (bank on for 4.0 us, on
+  the extracted netlists), is compared below with the ten-instance bench at
+  the same length, run by hand from the same run folders with the bank put
+  back as ten instances. The CPU times are reruns by hand, three corners at a
+  time, on a machine shared with other runs (load average 5 to 14), so they
+  hold to about 20%.
+
+  ================  ==================  ==================  ==============  ===============
+  Corner            Deviation (%),      Ripple (mV),        CPU time (s),   Wall time in
+                    ten / one           ten / one           ten / one       the run (s)
+  ================  ==================  ==================  ==============  ===============
+  tt                0.46984 / 0.47004   99.851 / 99.885     255 / 93        83
+  ss_cold           0.26685 / 0.26690   37.742 / 37.812     249 / 96        79
+  ff_hot            0.57811 / 0.57825   135.07 / 135.09     248 / 97        81
+  ff_hot_lowvdd     0.28620 / 0.28634   83.542 / 83.539     209 / 94        84
+  ss_cold_highvdd   0.68189 / 0.68238   100.13 / 100.01     211 / 93        82
+  ================  ==================  ==================  ==============  ===============
+
+  The deviation moves by at most 0.07% of itself and the ripple by at most
+  0.12 mV. At ss_cold the bench reads 0.2669%, 1.5% under the 0.2711% of the
+  last ``make aggressor-long`` record. The ten-instance bench reads 0.2668% at
+  the same 4.0 us, so that difference comes from the record's 20 ps step and
+  4.3 us, not from the multiplier.

@@ -137,7 +137,7 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | `make plots RUN=... RUN_FOLDER=...` | runs the plots bench at tt, then draws the datasheet's plots in `doc/` from it and from the run folder of a whole `signoff run` of `signoff/varsub.toml`, named by `RUN` |
 | `make check` | the pytest tests, then the GDS, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make results` | writes the table above from the last `signoff run` |
-| `make aggressor-long` | the aggressor bench over five tau_F at every corner, kept in `doc/aggressor_long.txt` |
+| `make aggressor-long` | the aggressor bench over seven tau_F at every corner, kept in `doc/aggressor_long.txt` |
 | `make mismatch-corners` | the 50-sample mismatch at ss_cold and ff_hot, kept in `doc/mismatch_corners.txt` |
 | `make model-spectrum` | the model and the transistors from 10 Hz to 100 MHz of supply ripple at every corner, kept in `doc/model_spectrum.txt` |
 | `make extraction-shift` | Iref at tt on the schematics and on the extracted netlists, kept in `doc/extraction_shift.txt` |
@@ -147,12 +147,13 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 while you work, use `signoff sim signoff/varsub.toml BENCH --corner tt`.
 
 The aggressor bench is the longest run. It holds the time step to at most
-100 ps over 2.8 us (200 ns quiet, then the bank for three tau_F of the slowest
-corner's output filter), and ngspice shortens it at each edge. With KLU and
-gear integration, `signoff sim signoff/varsub.toml aggressor` took 386 to
-407 s a corner with the five corners in parallel, one ngspice thread each
-(see the design notes, "Aggressor over its time-out on a slower machine").
-`make aggressor-long` runs the bank for five tau_F at every corner and keeps
+100 ps over 4.2 us (200 ns quiet, then the bank for 4.7 tau_F of the slowest
+corner's output filter, from `tau_f` in the deck), and ngspice shortens it at
+each edge. The ten buffers of the bank are one instance with m=10. On commit
+ed62f6a, `signoff sim -j 3 signoff/varsub.toml aggressor` took 79 to 84 s a
+corner, three corners at a time, one ngspice thread each, and read a deviation
+of 0.27 to 0.68% (see the design notes, "Aggressor bank as one instance").
+`make aggressor-long` runs the bank for seven tau_F at every corner and keeps
 its record, failures included, in `doc/aggressor_long.txt`. Its last run, on
-the extracted netlists of commit 1699e61 and at the earlier 20 ps step, reads
-a deviation of 0.27 to 0.68%, the same as the three tau_F of the CI bench.
+the extracted netlists of commit 1699e61, was made with the earlier bench of
+ten instances, a 20 ps step and five tau_F (4.3 us), and reads 0.27 to 0.68%.
