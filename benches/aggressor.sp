@@ -4,9 +4,10 @@ Varsub digital aggressor
 
 * Run the bank for 4.7 tau of the slowest corner's output filter
 * Through two equal poles the rectified shift comes within 5% of its final value after about
-* 4.7 tau, where one pole needs three. tau_f holds today's single-pole 0.85 us until the
-* second pole is in, so tbank reads 4.0 us. make aggressor-long overrides tbank by name.
-.param tau_f=0.85u
+* 4.7 tau, where one pole needs three. tau_f is the slowest corner's tau_F from output_block
+* (1.99 us at ff_hot_lowvdd, two-section filter), so tbank reads 9.4 us. make aggressor-long
+* overrides tbank by name.
+.param tau_f=2.0u
 .param tquiet=200n
 .param tbank={4.7*tau_f}
 .param tstop={tquiet+tbank}
