@@ -8,11 +8,21 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from varsub import sections
+from varsub.measure import MeasureError, naming, read_table
 
 BEGIN = ".. characteristics: begin"
 END = ".. characteristics: end"
+CORNERS_BEGIN = ".. corners: begin"
+CORNERS_END = ".. corners: end"
 TYPICAL = "tt"
+TC_ROW = "tc"
+PSRR_RECORD = "psrr.dat"
+PSRR_LABELS = ["frequency", "rejection"]
+FREQUENCIES = [(1e3, "1 kHz"), (1e4, "10 kHz"), (1e5, "100 kHz"), (1e6, "1 MHz"), (1e7, "10 MHz"), (1e8, "100 MHz")]
+END_TOLERANCE = 1e-6
 
 
 class DatasheetError(Exception):
@@ -36,13 +46,18 @@ def draws_cells(config):
     return bool(data.get("library", {}).get("layout")) or any(cell.get("layout") for cell in data.get("cell", []))
 
 
+def read_entries(config, key):
+    """Every [[key]] entry of the file that a configuration includes, then of its own, in order."""
+    data = read_toml(config)
+    entries = []
+    if "include" in data:
+        entries += read_toml(config.parent.parent / data["include"]).get(key, [])
+    return entries + data.get(key, [])
+
+
 def read_rows(config):
     """Every [[spec]] row of a configuration and of the file it includes, in order, by name."""
-    data = read_toml(config)
-    specs = []
-    if "include" in data:
-        specs += read_toml(config.parent.parent / data["include"]).get("spec", [])
-    specs += data.get("spec", [])
+    specs = read_entries(config, "spec")
     rows = {}
     for spec in specs:
         for key in ("name", "about", "figure"):
@@ -52,6 +67,18 @@ def read_rows(config):
     if not rows:
         raise DatasheetError(f"{config}: no [[spec]] rows")
     return rows
+
+
+def read_corners(config):
+    """Corner names of a configuration and of the file it includes, in order."""
+    names = [corner.get("name") for corner in read_entries(config, "corner")]
+    if not names:
+        raise DatasheetError(f"{config}: no [[corner]] entries")
+    if not all(isinstance(name, str) and name for name in names):
+        raise DatasheetError(f"{config}: a [[corner]] has no name")
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{config}: a corner name stands twice in {names}")
+    return names
 
 
 def limit_text(spec):
@@ -113,6 +140,29 @@ def read_status(folder):
     return verdict, status
 
 
+def read_rejection(folder):
+    """Supply rejection at each of FREQUENCIES, interpolated in log frequency from a psrr record."""
+    path = folder / PSRR_RECORD
+    try:
+        with naming(path):
+            frequency, rejection = read_table(str(path), PSRR_LABELS, "rising")
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    if frequency[0] <= 0:
+        raise DatasheetError(f"{path}: frequency {frequency[0]:g} Hz is not positive")
+
+    # Count a frequency within a millionth of either end as that end, because
+    # ngspice can print the last point of a sweep a rounding step short
+    low, high = frequency[0] * (1 - END_TOLERANCE), frequency[-1] * (1 + END_TOLERANCE)
+    values = []
+    for target, label in FREQUENCIES:
+        if not low <= target <= high:
+            raise DatasheetError(f"{path}: {label} is outside the data, which runs from "
+                                 f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+        values.append(float(np.interp(np.log10(target), np.log10(frequency), rejection)))
+    return values
+
+
 # Table
 
 def source_of(spec, netlists, drawn):
@@ -168,28 +218,121 @@ def table(runs):
     return lines
 
 
-def replace_section(text, section):
-    replaced = sections.replace_section(text, BEGIN, END, section)
+def condition_text(condition):
+    """Words for the conditions of a values.csv "where" after its corner, such as "vload=0.2"."""
+    words = []
+    for part in condition.split():
+        key, _, value = part.partition("=")
+        words.append(f"load at {value} V" if key == "vload" else part)
+    return ", ".join(words)
+
+
+def tc_columns(values, corners):
+    """The tc row's conditions in the run's order, its value at each corner and condition, and its unit."""
+    entries = values.get(TC_ROW)
+    if not entries:
+        raise DatasheetError(f"row {TC_ROW} has no values in the run")
+    conditions, found = [], {}
+    for where, value, _, _ in entries:
+        corner, _, condition = where.strip().partition(" ")
+        condition = condition.strip()
+        if corner not in corners:
+            raise DatasheetError(f"row {TC_ROW} has a value at {where!r}, whose corner is not in the configuration")
+        if (corner, condition) in found:
+            raise DatasheetError(f"row {TC_ROW} has two values at {where!r}")
+        found[corner, condition] = value
+        if condition not in conditions:
+            conditions.append(condition)
+    for corner in corners:
+        for condition in conditions:
+            if (corner, condition) not in found:
+                raise DatasheetError(f"row {TC_ROW} has no value at {f'{corner} {condition}'.strip()!r}")
+    units = {unit for _, _, unit, _ in entries}
+    if len(units) != 1:
+        raise DatasheetError(f"row {TC_ROW} has values in several units: {sorted(units)}")
+    return conditions, found, units.pop()
+
+
+def corner_table(corners, rejections, conditions, tc, unit):
+    """Lines of an RST list table, one row for each corner."""
+    headers = ["Corner", *(f"{label} (dB)" for _, label in FREQUENCIES)]
+    headers += [f"TC, {condition_text(condition)} ({unit})" if condition else f"TC ({unit})"
+                for condition in conditions]
+    widths = [16, *([9] * len(FREQUENCIES)), *([15] * len(conditions))]
+    table_rows = [headers]
+    for corner in corners:
+        table_rows.append([corner, *(f"{value:.1f}" for value in rejections[corner]),
+                           *(f"{tc[corner, condition]:.1f}" for condition in conditions)])
+
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for first, *rest in table_rows:
+        lines.append(f"   * - {first}")
+        lines += [f"     - {cell}" for cell in rest]
+    return lines
+
+
+def corners_section(run, config, verdict, rows, values, psrr):
+    """The generated corners section, from the configuration that holds the tc row and its run."""
+    corners = read_corners(config)
+    given = [corner for corner, _ in psrr]
+    for corner in given:
+        if given.count(corner) > 1:
+            raise DatasheetError(f"--psrr names corner {corner} more than once")
+        if corner not in corners:
+            raise DatasheetError(f"--psrr names corner {corner}, which is not in {config} ({', '.join(corners)})")
+    for corner in corners:
+        if corner not in given:
+            raise DatasheetError(f"no --psrr folder for corner {corner}")
+
+    # Read the records
+    folders = dict(psrr)
+    rejections = {corner: read_rejection(folders[corner]) for corner in corners}
+    conditions, tc, unit = tc_columns(values, corners)
+    about = rows[TC_ROW]["about"]
+    note = (f"Figures from {run} ({config.stem} SIGNOFF {verdict}). The supply rejection is interpolated in "
+            f"log frequency from each corner's psrr sweep, and TC is the row \"{about}\". Generated by "
+            "``python3 -m varsub.datasheet`` from that run's records; do not edit by hand.")
+    lines = corner_table(corners, rejections, conditions, tc, unit)
+    return "\n".join([CORNERS_BEGIN, "", note, "", *lines, "", CORNERS_END])
+
+
+def replace_section(text, section, begin=BEGIN, end=END):
+    replaced = sections.replace_section(text, begin, end, section)
     if replaced is None:
-        raise DatasheetError(f"the datasheet must hold {BEGIN!r} and {END!r} once each")
+        raise DatasheetError(f"the datasheet must hold {begin!r} and {end!r} once each")
     return replaced
+
+
+def corner_folder(text):
+    corner, equals, folder = text.partition("=")
+    if not equals or not corner or not folder:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=FOLDER")
+    return corner, Path(folder)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m varsub.datasheet",
-        description="Write the electrical characteristics table of the datasheet from signoff runs.")
+        description="Write the electrical characteristics table of the datasheet from signoff runs, and with "
+                    "--psrr the table of supply rejection and tc at each corner.")
     parser.add_argument("datasheet")
     parser.add_argument("--run", required=True, help="words that name the run, such as 'the CI run of commit abc1234'")
     parser.add_argument("--config", nargs=2, action="append", required=True, metavar=("CONFIG", "FOLDER"),
                         help="a configuration and signoff's folder of its run, once for each")
+    parser.add_argument("--psrr", type=corner_folder, action="append", default=[], metavar="CORNER=FOLDER",
+                        help="psrr bench folder of the run of the configuration that holds the tc row, once for each "
+                             "of its corners; writes the corners table")
     args = parser.parse_args(argv)
     try:
-        runs, verdicts = [], []
+        runs, verdicts, holders = [], [], []
         for config, folder in args.config:
-            verdict, status = read_status(Path(folder))
-            runs.append((read_rows(Path(config)), read_values(Path(folder)), status, draws_cells(Path(config))))
-            verdicts.append(f"{Path(config).stem} SIGNOFF {verdict}")
+            config, folder = Path(config), Path(folder)
+            verdict, status = read_status(folder)
+            rows, values = read_rows(config), read_values(folder)
+            runs.append((rows, values, status, draws_cells(config)))
+            verdicts.append(f"{config.stem} SIGNOFF {verdict}")
+            if TC_ROW in rows:
+                holders.append((config, verdict, rows, values))
         note = (f"Figures from {args.run} (" + ", ".join(verdicts) + "). Generated by "
                 "``python3 -m varsub.datasheet`` from that run's values; do not edit by hand.")
         lines = table(runs)
@@ -197,11 +340,24 @@ def main(argv=None):
         datasheet = Path(args.datasheet)
         if not datasheet.is_file():
             raise DatasheetError(f"{datasheet}: no such file")
-        datasheet.write_text(replace_section(datasheet.read_text(), section))
+        text = replace_section(datasheet.read_text(), section)
+
+        # Add the corners table when the psrr folders are given
+        if args.psrr:
+            if len(holders) != 1:
+                raise DatasheetError(f"--psrr needs exactly one --config that holds row {TC_ROW}, "
+                                     f"but {len(holders)} do")
+            text = replace_section(text, corners_section(args.run, *holders[0], args.psrr),
+                                   CORNERS_BEGIN, CORNERS_END)
+        datasheet.write_text(text)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"datasheet: wrote {sum(len(rows) for rows, _, _, _ in runs)} rows into {args.datasheet}")
+    if args.psrr:
+        print(f"datasheet: wrote the corners table, {len(args.psrr)} corners, into {args.datasheet}")
+    else:
+        print("datasheet: left the corners table as it was: no --psrr folders")
     return 0
 
 
