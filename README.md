@@ -122,11 +122,26 @@ the plots.
 
 ## Running
 
-You need ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the
-packages in `requirements.txt`, the klayout Python module in `$PYTHON_EXE`
-(default `/opt/eda/bin/python3`), and the `signoff` command, which is the
-project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the pending list.
+You need ngspice, OpenVAF, the sky130A PDK under `$PDK_ROOT`, python3 with
+its venv module, the klayout Python module in `$PYTHON_EXE` (default
+`/opt/eda/bin/python3`), and the `signoff` command, which is the project's
+sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list.
+
+The Python packages in `requirements.txt` go into a virtual environment under
+`build/`, because Debian's python3 refuses `pip install` outside one (PEP 668).
+Set it up once from the project's root, then activate it in every new shell:
+
+```
+python3 -m venv build/venv
+build/venv/bin/python3 -m pip install -r requirements.txt
+. build/venv/bin/activate
+```
+
+Activating puts `build/venv/bin` first on PATH, so the Makefile and the post
+commands of the signoff configurations run its `python3`. If `python3 -m venv`
+reports that ensurepip is not available, install Debian's `python3-venv` first.
+`.ci/run` does all of this by itself.
 
 | Command | What it runs |
 |---|---|
@@ -141,7 +156,7 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | `make mismatch-corners` | the 50-sample mismatch at ss_cold and ff_hot, kept in `doc/mismatch_corners.txt` |
 | `make model-spectrum` | the model and the transistors from 10 Hz to 100 MHz of supply ripple at every corner, kept in `doc/model_spectrum.txt` |
 | `make extraction-shift` | Iref at tt on the schematics and on the extracted netlists, kept in `doc/extraction_shift.txt` |
-| `.ci/run` | installs what CI uses and runs `make check` |
+| `.ci/run` | installs what CI uses, with the Python packages in `build/venv`, and runs `make check` |
 
 `make check` is the test command that CI runs. To run one bench at one corner
 while you work, use `signoff sim signoff/varsub.toml BENCH --corner tt`.
