@@ -3,7 +3,11 @@
 .include ip/varsub.spice
 
 vsup vdd 0 {vdd}
-xsubtract vdd 0 0 pa na pb x varsub_subtract
+vmeter_vdd vdd vdd_block 0
+xsubtract vdd_block 0 en_b pa na pb x varsub_subtract
+
+* en_b low, raised to vdd for the disabled run
+een_b en_b 0 vdd 0 0
 
 * top-level wire loads
 cw_na na 0 40f
@@ -18,6 +22,7 @@ xdiode_na3 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xdiode_na4 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 itest_na vdd feed_na 5u
 vmeter_na feed_na na 0
+rhold_na na 0 1t
 
 * Each PMOS gate is driven by a copy of its core's p1 branch: four units under four
 * cascodes, whose drain feeds a copy of the core's m5-on-m1 diode stack, as in the
@@ -25,10 +30,11 @@ vmeter_na feed_na na 0
 * copy's supply slope against p1 is the one of the whole circuit; a diode-connected
 * copy would follow vdd and read no supply slope of M at all. Two current-controlled
 * sources close the loop, so the gate settles where the copy carries the feed
-* current. 1 Gohm to vdd gives each gate a DC path; the run with the M copy off
-* lowers pb's to 1 ohm, so pb sits at vdd as the disable switch holds it. Each
-* copy's current is metered at its sources, so the drain junctions' leakage to the
-* n-well is not counted as channel current.
+* current. 1 Gohm to vdd gives each gate a DC path. The runs that turn a copy off
+* lower that resistor to 1 ohm, as the cores' disable switch holds the gate at vdd,
+* and leave every test source at its operating value, so nothing read there rests
+* on a source being zero. Each copy's current is metered at its sources, so the
+* drain junctions' leakage to the n-well is not counted as channel current.
 * core A PMOS source, fed by I1
 xsource_pa1 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pa2 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -85,7 +91,7 @@ vmeter_x hold x 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vmeter_na#branch vmeter_pb#branch vmeter_x#branch
+save vmeter_na#branch vmeter_pb#branch vmeter_x#branch vmeter_vdd#branch
 
 * sweep the die from -40 to 85 C with both copies on
 dc temp -40 85 1
@@ -104,7 +110,6 @@ wrdata subtract_both_supply.dat i1 i2 ix
 * repeat with the M copy off, pb at vdd
 * M is taken from the change in x current with I1 held, so every bias in the block
 * keeps its operating point whichever input feeds it.
-alter ifeed_pb dc=0
 alter rhold_pb 1
 dc temp -40 85 1
 let i1 = i(vmeter_na)
@@ -117,6 +122,23 @@ let i1 = i(vmeter_na)
 let i2 = i(vmeter_pb)
 let ix = i(vmeter_x)
 wrdata subtract_n_supply.dat i1 i2 ix
+
+* disable the whole block, x still held
+* The M copy has no switch of its own: its gates and its cascode's are pb, so it is
+* off only with pb at vdd. Its leakage into x therefore cannot be read apart from the
+* rest of the block, and the block's supply current with na at 0, pa and pb at vdd
+* and en_b high bounds it. The only other path from that pin is the cascode bias
+* unit's leakage to vcn.
+alter rhold_pa 1
+alter rhold_na 1
+alter een_b gain=1
+dc temp -40 85 1
+let ileak = i(vmeter_vdd)
+wrdata subtract_off.dat ileak
+
+dc vsup 1.62 1.98 0.01
+let ileak = i(vmeter_vdd)
+wrdata subtract_off_supply.dat ileak
 .endc
 
 .end

@@ -1,6 +1,7 @@
 # Block bench measurement tests
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -69,19 +70,27 @@ def core_records(folder, corner_temp=27.0, corner_vdd=1.8, falling=False):
     write_record(folder / "cores_supply.dat", ["v-sweep", "i1", "i2"], vdd, i1_supply, i2_supply)
 
 
-def subtract_records(folder, temp=None, n_eff=None, m_eff=None, i1=5 * UA, i2=4 * UA):
+def leak_current(temp):
+    """Supply current of the disabled block in A, 10 pA at -40 C rising to 40 pA at 85 C."""
+    return (10.0 + 30.0 * ((temp + 40.0) / 125.0) ** 2) * 1e-12
+
+
+def subtract_records(folder, temp=None, n_eff=None, m_eff=None, i1=5 * UA, i2=4 * UA, leak=None):
     if temp is None:
         temp = np.arange(-40.0, 86.0)
     if n_eff is None:
         n_eff = 3.9 + 7e-4 * (temp - 27.0)
     if m_eff is None:
         m_eff = 1.98 + 5e-5 * (temp - 27.0)
+    if leak is None:
+        leak = leak_current(temp)
     i1_column = np.full_like(temp, i1)
     ix_n = n_eff * i1
     ix_both = n_eff * i1 - m_eff * i2
     names = ["temp-sweep", "i1", "i2", "ix"]
     write_record(folder / "subtract_n.dat", names, temp, i1_column, np.zeros_like(temp), ix_n)
     write_record(folder / "subtract_both.dat", names, temp, i1_column, np.full_like(temp, i2), ix_both)
+    write_record(folder / "subtract_off.dat", ["temp-sweep", "ileak"], temp, leak)
 
 
 def output_records(folder, temp=None, gain=None, ix=9.6 * UA, tau=0.68e-6, low_gain=1.0):
@@ -185,7 +194,7 @@ def test_effective_ratios_known_answer():
 
 def test_subtract_cli_known_answer(tmp_path):
     subtract_records(tmp_path)
-    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", folder=tmp_path, temp=-40)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat", folder=tmp_path, temp=-40)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert figures["n_eff_27c"] == pytest.approx(3.9, rel=1e-6)
@@ -197,7 +206,74 @@ def test_subtract_cli_known_answer(tmp_path):
     assert figures["m1_per_c"] == pytest.approx(5e-5, rel=1e-4)
     assert figures["m_eff"] == pytest.approx(1.98 - 0.00335, rel=1e-6)
     assert figures["n_fit_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert len(figures) == 10
+    assert figures["m_leak_pa"] == pytest.approx(10.0, rel=1e-6)
+
+    # 40 pA at 85 C over 5 uA times 3.9406
+    assert figures["m_leak_ppm"] == pytest.approx(40e-12 / (5 * UA * 3.9406) * 1e6, rel=1e-6)
+    assert len(figures) == 12
+
+
+def test_subtract_cli_with_supply_sweeps(tmp_path):
+    subtract_records(tmp_path)
+    supply_records(tmp_path, 0.003, -0.01, leak=60e-12)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat", "subtract_off_supply.dat",
+                     folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["n_supply_per_v"] == pytest.approx(0.003, rel=1e-5)
+    assert figures["m_supply_per_v"] == pytest.approx(-0.01, rel=1e-5)
+
+    # The supply sweep's 60 pA at 1.62 V is the larger share: 5 uA times 3.89946
+    assert figures["m_leak_ppm"] == pytest.approx(60e-12 / (5 * UA * 3.89946) * 1e6, rel=1e-6)
+    assert figures["m_leak_pa"] == pytest.approx(leak_current(27.0) * 1e12, rel=1e-6)
+    assert len(figures) == 16
+
+
+def test_leak_share_known_answer():
+    temp = np.arange(-40.0, 86.0)
+    ix_n = np.full_like(temp, 19.5 * UA)
+    copy_n = (temp, np.full_like(temp, 5 * UA), np.zeros_like(temp), ix_n)
+    share = blocks.leak_shares(copy_n, (temp, leak_current(temp)))
+    assert share == pytest.approx(leak_current(temp) / ix_n, rel=1e-12)
+    figures = blocks.leak_figures(temp, leak_current(temp), share, 85.0)
+    assert figures["m_leak_pa"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["m_leak_ppm"] == pytest.approx(40e-12 / (19.5 * UA) * 1e6, rel=1e-9)
+
+
+def test_leak_over_the_bound_fails():
+    temp = np.arange(-40.0, 86.0)
+    ix_n = np.full_like(temp, 19.5 * UA)
+    copy_n = (temp, np.full_like(temp, 5 * UA), np.zeros_like(temp), ix_n)
+    leak = np.full_like(temp, 10e-12)
+    leak[100] = 0.3e-9
+    with pytest.raises(MeasureError, match=r"draws 3e-10 A at point 101, 15.4 ppm of the N copy's current, over 10 ppm"):
+        blocks.leak_shares(copy_n, (temp, leak))
+
+
+def test_leak_on_another_sweep_fails():
+    temp = np.arange(-40.0, 86.0)
+    copy_n = (temp, np.full_like(temp, 5 * UA), np.zeros_like(temp), np.full_like(temp, 19.5 * UA))
+    with pytest.raises(MeasureError, match="does not share the sweep"):
+        blocks.leak_shares(copy_n, (temp[::5], leak_current(temp[::5])))
+
+
+def test_m_copy_left_on_in_the_off_run_fails():
+    temp = np.arange(-40.0, 86.0)
+    i1, i2 = np.full_like(temp, 5 * UA), np.full_like(temp, 4 * UA)
+    copy_n = (temp, i1, np.full_like(temp, 1e-9), 3.9 * i1)
+    copy_both = (temp, i1, i2, 3.9 * i1 - 1.98 * i2)
+    with pytest.raises(MeasureError, match="I2 is 1e-09 A in the run with the M copy off, so pb is not at vdd"):
+        blocks.effective_ratios(copy_n, copy_both)
+
+
+def test_post_commands_name_the_records_the_deck_writes():
+    deck = (ROOT / "benches" / "subtract_block.sp").read_text()
+    written = set(re.findall(r"^wrdata (\S+)", deck, re.MULTILINE))
+    config = (ROOT / "signoff" / "varsub_subtract.toml").read_text()
+    post = re.search(r'^post = "python3 -m varsub.blocks (.*)"$', config, re.MULTILINE).group(1)
+    named = {word for word in post.split() if word.endswith(".dat")}
+    assert named == written
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["peak_above", "dip_below"])
@@ -214,7 +290,7 @@ def test_ratio_fit_error_is_the_largest_residual_either_side(sign):
 
 def test_swapped_subtract_files_fail(tmp_path):
     subtract_records(tmp_path)
-    result = run_cli("subtract", "subtract_both.dat", "subtract_n.dat", folder=tmp_path, temp=27)
+    result = run_cli("subtract", "subtract_both.dat", "subtract_n.dat", "subtract_off.dat", folder=tmp_path, temp=27)
     assert result.returncode == 2
     assert "I2 with both copies on is 0 at point 1" in result.stderr
     assert " = " not in result.stdout
@@ -291,7 +367,8 @@ def test_output_cli_known_answer(tmp_path):
 GOOD_TEMP = " temp-sweep i1 i2\n -4.0e+01 4.9e-06 4.7e-06\n 2.7e+01 4.5e-06 3.9e-06\n 8.5e+01 4.1e-06 3.1e-06\n"
 GOOD_SUPPLY = " v-sweep i1 i2\n 1.62 4.48e-06 3.87e-06\n 1.8 4.5e-06 3.9e-06\n 1.98 4.52e-06 3.93e-06\n"
 CORES = ["cores", "cores_temp.dat", "cores_supply.dat"]
-SUBTRACT = ["subtract", "subtract_n.dat", "subtract_both.dat"]
+SUBTRACT = ["subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat"]
+GOOD_OFF = " t ileak\n -40 1e-11 \n 27 1.2e-11\n 85 4e-11\n"
 OUTPUT = ["output", "output_temp.dat", "output_ac.dat"]
 GOOD_OUTPUT_TEMP = " temp-sweep ix iout\n -4.0e+01 9.6e-06 9.4e-06\n 2.7e+01 9.6e-06 9.41e-06\n 8.5e+01 9.6e-06 9.42e-06\n"
 GOOD_OUTPUT_AC = (" frequency gain_mag\n 1.0e+03 0.98\n 1.0e+04 0.979\n 1.0e+05 0.9\n"
@@ -316,16 +393,28 @@ BAD_INPUTS = [
     ("missing_subtract_file", {}, SUBTRACT, "subtract_n.dat: no such file"),
     ("subtract_runs_differ_in_temperature",
      {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
-      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 30 5e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 30 5e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n",
+      "subtract_off.dat": GOOD_OFF},
      SUBTRACT, "do not share one sweep"),
     ("subtract_runs_differ_in_i1",
      {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
-      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 27 4e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 27 4e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n",
+      "subtract_off.dat": GOOD_OFF},
      SUBTRACT, "I1 differs between the two runs"),
     ("m_copy_dead",
      {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
-      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.9e-5\n 27 5e-6 4e-6 1.94e-5\n 85 5e-6 4e-6 1.96e-5\n"},
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.9e-5\n 27 5e-6 4e-6 1.94e-5\n 85 5e-6 4e-6 1.96e-5\n",
+      "subtract_off.dat": GOOD_OFF},
      SUBTRACT, "effective M is 0 at point 1, not above 0"),
+    ("missing_disabled_run",
+     {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 27 5e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n"},
+     SUBTRACT, "subtract_off.dat: no such file"),
+    ("leaky_disabled_block",
+     {"subtract_n.dat": " t i1 i2 ix\n -40 5e-6 0 1.9e-5\n 27 5e-6 0 1.94e-5\n 85 5e-6 0 1.96e-5\n",
+      "subtract_both.dat": " t i1 i2 ix\n -40 5e-6 4e-6 1.1e-5\n 27 5e-6 4e-6 1.15e-5\n 85 5e-6 4e-6 1.17e-5\n",
+      "subtract_off.dat": GOOD_OFF.replace("4e-11", "4e-10")},
+     SUBTRACT, "subtract_n.dat: the disabled block draws 4e-10 A at point 3, 20.4 ppm of the N copy's current"),
     ("missing_output_ac_file", {"output_temp.dat": GOOD_OUTPUT_TEMP}, OUTPUT, "output_ac.dat: no such file"),
     ("garbled_output_line", {"output_temp.dat": GOOD_OUTPUT_TEMP + " 9.0e+01 9.6e-06 9.4e-0.6\n",
                              "output_ac.dat": GOOD_OUTPUT_AC}, OUTPUT, "output_temp.dat: line 5 is not all numbers"),
@@ -436,7 +525,7 @@ def test_coupling_cli_missing_and_garbled_records_fail(tmp_path):
 
 # Supply slopes of the subtraction and the output gain
 
-def supply_records(folder, n_slope, m_slope, i1=5 * UA, i2=4 * UA):
+def supply_records(folder, n_slope, m_slope, i1=5 * UA, i2=4 * UA, leak=30e-12):
     vdd = np.arange(1.62, 1.985, 0.01)
     n_eff = 3.9 + n_slope * (vdd - 1.8)
     m_eff = 1.98 + m_slope * (vdd - 1.8)
@@ -445,14 +534,15 @@ def supply_records(folder, n_slope, m_slope, i1=5 * UA, i2=4 * UA):
     write_record(folder / "subtract_n_supply.dat", names, vdd, i1_column, np.zeros_like(vdd), n_eff * i1)
     write_record(folder / "subtract_both_supply.dat", names, vdd, i1_column, np.full_like(vdd, i2),
                  n_eff * i1 - m_eff * i2)
+    write_record(folder / "subtract_off_supply.dat", ["v-sweep", "ileak"], vdd, np.full_like(vdd, leak))
 
 
 @pytest.mark.parametrize("n_slope, m_slope", [(0.012, -0.003), (-0.003, 0.012)])
 def test_subtract_supply_slopes_known_answer(tmp_path, n_slope, m_slope):
     subtract_records(tmp_path)
     supply_records(tmp_path, n_slope, m_slope)
-    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat",
-                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat",
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat", "subtract_off_supply.dat",
                      folder=tmp_path, temp=27, vdd=1.8)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
@@ -464,16 +554,16 @@ def test_subtract_supply_slopes_known_answer(tmp_path, n_slope, m_slope):
 def test_subtract_supply_without_corner_supply_fails(tmp_path):
     subtract_records(tmp_path)
     supply_records(tmp_path, 0.01, 0.0)
-    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat",
-                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat", folder=tmp_path, temp=27)
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat", "subtract_off_supply.dat", folder=tmp_path, temp=27)
     assert result.returncode == 2
     assert "no corner supply" in result.stderr
 
 
 def test_subtract_supply_missing_record_fails(tmp_path):
     subtract_records(tmp_path)
-    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat",
-                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat",
+    result = run_cli("subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat",
+                     "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat", "subtract_off_supply.dat",
                      folder=tmp_path, temp=27, vdd=1.8)
     assert result.returncode == 2
     assert "subtract_n_supply.dat: no such file" in result.stderr

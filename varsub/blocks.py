@@ -13,6 +13,7 @@ from varsub.measure import (MeasureError, check_scale, fraction, is_numbers, nam
 REFERENCE_TEMP = 27.0
 SCALE_END = 1e-6
 MATCH = 1e-6
+LEAK_SHARE = 1e-5
 
 
 # Corner settings
@@ -107,13 +108,44 @@ def effective_ratios(copy_n, copy_both):
     check_positive(i1, 0.0, "I1")
     check_positive(i2, 0.0, "I2 with both copies on")
     if np.abs(i2_off).max() > MATCH * i2.max():
-        raise MeasureError(f"I2 is {np.abs(i2_off).max():.4g} A in the run with the M copy off, not 0")
+        raise MeasureError(f"I2 is {np.abs(i2_off).max():.4g} A in the run with the M copy off, so pb is not at vdd")
 
     n_eff = ix_n / i1
     m_eff = (ix_n - ix_both) / i2
     check_positive(n_eff, 0.0, "effective N")
     check_positive(m_eff, 0.0, "effective M")
     return temp, n_eff, m_eff
+
+
+def leak_shares(copy_n, disabled):
+    """Supply current of the disabled block over the N copy's current, point by point.
+
+    The M copy is off only with pb at vdd, so its leakage into x is bounded by the
+    whole block's supply current with the block disabled. That leakage lowers the
+    x current of the run with the M copy off, and with it the effective N and M.
+    """
+    scale, _, _, ix_n = copy_n
+    scale_off, leak = disabled
+    if scale.size != scale_off.size or np.abs(scale - scale_off).max() > SCALE_END:
+        raise MeasureError("the disabled run does not share the sweep of the run with the M copy off")
+    check_positive(ix_n, 0.0, "x current with the M copy off")
+
+    # Check the bound stays far below the N copy's current
+    share = np.abs(leak) / ix_n
+    worst = int(np.argmax(share))
+    if share[worst] > LEAK_SHARE:
+        raise MeasureError(f"the disabled block draws {leak[worst]:.4g} A at point {worst + 1}, "
+                           f"{share[worst] * 1e6:.3g} ppm of the N copy's current, over {LEAK_SHARE * 1e6:g} ppm")
+    return share
+
+
+def leak_figures(temp, leak, share, corner_temp):
+    with naming("disabled block's supply current"):
+        at_corner = value_at(temp, leak, corner_temp, "corner temperature", "C")
+    return {
+        "m_leak_pa": at_corner * 1e12,
+        "m_leak_ppm": float(share.max() * 1e6),
+    }
 
 
 def ratio_figures(name, temp, ratio, corner_temp, what=None):
@@ -238,26 +270,36 @@ def run_subtract(args):
         copy_n = read_table(args.nfile, labels, "monotonic")
     with naming(resolve(args.bothfile)):
         copy_both = read_table(args.bothfile, labels, "monotonic")
+    with naming(resolve(args.offfile)):
+        disabled = read_table(args.offfile, ("temp", "ileak"), "monotonic")
     with naming(f"{resolve(args.nfile)} and {resolve(args.bothfile)}"):
         temp, n_eff, m_eff = effective_ratios(copy_n, copy_both)
+    with naming(f"{resolve(args.offfile)} and {resolve(args.nfile)}"):
+        share = leak_shares(copy_n, disabled)
 
     figures = {}
     figures.update(ratio_figures("n", temp, n_eff, corner_temp))
     figures.update(ratio_figures("m", temp, m_eff, corner_temp))
+    figures.update(leak_figures(temp, disabled[1], share, corner_temp))
 
     # Fit the supply slopes when the supply sweeps are given
     if args.supply:
         corner_vdd = corner_setting(args.vdd, "SIGNOFF_VDD", "supply", "V")
-        nfile, bothfile = args.supply
+        nfile, bothfile, offfile = args.supply
         labels = ("vdd", "i1", "i2", "ix")
         with naming(resolve(nfile)):
             supply_n = read_table(nfile, labels, "monotonic")
         with naming(resolve(bothfile)):
             supply_both = read_table(bothfile, labels, "monotonic")
+        with naming(resolve(offfile)):
+            supply_off = read_table(offfile, ("vdd", "ileak"), "monotonic")
         with naming(f"{resolve(nfile)} and {resolve(bothfile)}"):
             vdd, n_supply, m_supply = effective_ratios(supply_n, supply_both)
+        with naming(f"{resolve(offfile)} and {resolve(nfile)}"):
+            supply_share = leak_shares(supply_n, supply_off)
         figures.update(supply_slope("n", vdd, n_supply, corner_vdd))
         figures.update(supply_slope("m", vdd, m_supply, corner_vdd))
+        figures["m_leak_ppm"] = max(figures["m_leak_ppm"], float(supply_share.max() * 1e6))
     report(figures)
 
 
@@ -307,13 +349,14 @@ def build_parser():
                        help="lowest core current taken as running, A")
     cores.set_defaults(run=run_cores)
 
-    subtract = commands.add_parser("subtract", help="effective N and M and their temperature fit "
-                                                    "(columns temp, i1, i2, ix)")
+    subtract = commands.add_parser("subtract", help="effective N and M, their temperature fit and the bound on "
+                                                    "the M copy's leakage (columns temp, i1, i2, ix and temp, ileak)")
     subtract.add_argument("nfile", help="run with the M copy off")
     subtract.add_argument("bothfile", help="run with both copies on")
+    subtract.add_argument("offfile", help="supply current of the disabled block")
     subtract.add_argument("--temp", type=number, help="corner temperature, C (default $SIGNOFF_TEMP)")
-    subtract.add_argument("--supply", nargs=2, metavar=("NFILE", "BOTHFILE"),
-                          help="the same two runs swept over the supply (columns vdd, i1, i2, ix)")
+    subtract.add_argument("--supply", nargs=3, metavar=("NFILE", "BOTHFILE", "OFFFILE"),
+                          help="the same three runs swept over the supply (columns vdd, i1, i2, ix and vdd, ileak)")
     subtract.add_argument("--vdd", type=number, help="corner supply, V (default $SIGNOFF_VDD)")
     subtract.set_defaults(run=run_subtract)
 

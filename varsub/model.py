@@ -28,8 +28,9 @@ FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 BLOCKS = {
     "cores": ("benches/cores_block.sp", [["cores", "cores_temp.dat", "cores_supply.dat"],
                                          ["coupling", "cores_ac.dat"]]),
-    "subtract": ("benches/subtract_block.sp", [["subtract", "subtract_n.dat", "subtract_both.dat",
-                                                "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat"]]),
+    "subtract": ("benches/subtract_block.sp", [["subtract", "subtract_n.dat", "subtract_both.dat", "subtract_off.dat",
+                                                "--supply", "subtract_n_supply.dat", "subtract_both_supply.dat",
+                                                "subtract_off_supply.dat"]]),
     "output": ("benches/output_block.sp", [["output", "output_temp.dat", "output_ac.dat",
                                             "--supply", "output_supply.dat"]]),
 }
