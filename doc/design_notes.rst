@@ -93,6 +93,10 @@ supply slope against it is the whole circuit's. The bench holds x 1.02 V
 below vdd where the output block's diode holds it at tt, sweeps temperature
 and then the supply, and prints the effective N and M (the current at x for
 each input current) with linear fits in temperature and their supply slopes.
+N comes from a run with the M copy off (pb held at vdd) and M from the change
+when it is turned on. A third run disables the whole block and meters its
+supply pin, which bounds the M copy's leakage into x in the first run (see
+"M copy's leakage not measured").
 The Verilog-A model takes its parameters from these figures (see "Behavioural
 model").
 
@@ -488,3 +492,82 @@ Aggressor over its time-out on a slower machine
   tt against 99.57 mV. In the CI run on commit e7014b6 (.ci/run on a clean
   clone, wall time 1058 s) each corner took 484 to 503 s beside the other
   benches.
+
+M copy's leakage not measured
+  subtract_block takes N from a run with the M copy off and checked that the
+  copy was off by reading I2 of that run as zero. That I2 is the current of the
+  bench's own p1 copy on pb, whose feed source the run had set to zero, so the
+  check read the test source and not the M copy. The M copy has no switch of
+  its own. Its eight sources and eight cascodes all have their gates on pb, and
+  the cores' disable switch turns it off by pulling pb to vdd, so it cannot be
+  off while pb stays at its operating value, and its leakage into x cannot be
+  read apart from the rest of the block. The bench now leaves every test source
+  at its operating value and turns the copy off with the 1 ohm hold on pb
+  alone. A third pair of sweeps disables the whole block as EN low does (na at
+  0, pa and pb at vdd, en_b high), with x still held, and meters the block's
+  supply pin. The only other path from that pin is the cascode bias unit's
+  leakage to vcn, so the reading bounds the M copy's leakage. The post script
+  fails when the bound passes 10 ppm of the N copy's current at any point of
+  either sweep, which keeps its effect on N and M below their fifth digit. It
+  prints the bound at the corner temperature (m_leak_pa) and its largest share
+  (m_leak_ppm). ``signoff sim signoff/varsub_subtract.toml subtract_block`` at
+  the five corners, on commit 49814e6 and on the extracted netlist, read N and
+  M exactly as the earlier bench on commit c92344c did, to every printed digit:
+
+  ================  ======  ======  =========  ==========
+  Corner            N       M       m_leak_pa  m_leak_ppm
+  ================  ======  ======  =========  ==========
+  tt                3.8888  2.0017  11.71      1.94
+  ss_cold           3.8338  2.0063  10.24      1.85
+  ff_hot            3.9203  2.0002  41.92      2.14
+  ff_hot_lowvdd     3.9193  2.0015  36.92      2.14
+  ss_cold_highvdd   3.8349  2.0024  15.17      2.10
+  ================  ======  ======  =========  ==========
+
+  About 10 pA of the bound stays at -40 C, where the junctions hardly leak.
+  It is ngspice's gmin of 1e-12 S across each reverse-biased junction, which
+  the run with the M copy off carries into x as well. The share peaks at 85 C
+  in every corner's temperature sweep.
+
+Transient fallback in the DC start-up sweeps
+  signoff noted that an operating point of startup_dc converged only through
+  ngspice's transient fallback. The deck's first operating point, which only
+  reads the corner supply, converged by gmin stepping at four corners and
+  directly at ff_hot_lowvdd. The fallback was in the up sweep, at one point at tt (85 mV) and at two points
+  at ss_cold and at ss_cold_highvdd, and at none at the ff corners
+  (``signoff sim signoff/varsub.toml startup_dc`` at the five corners, tree of
+  commit 9359aed). signoff runs ngspice with HSPICE compatibility
+  (ngbehavior=hsa), and in that mode ngspice 45 solves every point of a dc
+  sweep with a full operating-point search from the devices' initial junction
+  voltages, instead of Newton steps from the previous point. The search's
+  direct iteration fails at nearly every point and gmin stepping then
+  converges. At those points gmin and source stepping both failed within the
+  default 50 iterations a step. The deck now allows 200 (itl2), and the same
+  run on commit 818ce86 fell back at no point of either sweep at any corner.
+  Every figure at the corner supply is unchanged to its printed digits:
+  iref_up_ua reads 9.5865 (tt), 8.5018 (ss_cold), 10.967 (ff_hot), 7.7132
+  (ff_hot_lowvdd) and 12.136 uA (ss_cold_highvdd), and mismatch_pct at most
+  3.6e-8 %. The limit was found by trial on the up sweep alone at tt, ss_cold
+  and ss_cold_highvdd. 100, 150 and 500 each left at least one point to the
+  fallback, 200 and 300 none, so a later change of the circuit can bring the
+  fallback back, and signoff's note will show it. A .nodeset from the operating
+  state was not used, because under HSPICE compatibility it seeds the search at
+  every point of both sweeps with the on state, which the row must reach by
+  itself.
+
+  Because every point is solved afresh, the up sweep does not carry a solution
+  from 0 V upward. Between 0.58 and 0.68 V at tt, neighbouring points of the
+  run on commit 818ce86 land on two solutions about 3.5 uA apart in load
+  current (-17 to -9 uA, the load at 1.0 V being above the supply), so the
+  circuit has two DC states there, far below its supply range. The row therefore shows that an
+  operating-point search at the corner supply, started from the solution of
+  either neighbouring point, lands on one on state of at least 7.5 uA at every
+  corner. It does not show a DC continuation from 0 V. Start-up on a rising
+  supply is shown by startup_fast and startup_slow, which ramp the supply in a
+  transient. The same sweeps run by hand from the run folders without HSPICE
+  compatibility, where ngspice continues from point to point, took 2 to 4 s a
+  corner and reached the on state at every corner. There, one point at tt,
+  ss_cold and ss_cold_highvdd still fell back on the transient search, and the
+  currents at the corner supply read 0.05% below the figures above at the ss
+  corners and 0.02% above them at the ff corners. The cause of that difference
+  was not followed up.

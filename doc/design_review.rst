@@ -111,9 +111,12 @@ First review
      - The startup_dc limit equals ngspice's default reltol.
      - Minor
      - The two supply sweeps run at reltol 1e-5.
-     - The startup_dc row is met at every corner, at most 1.7e-8 %. signoff
-       notes that the deck's first operating point converged only through
-       ngspice's transient fallback; the sweeps themselves converge.
+     - The startup_dc row is met at every corner, at most 3.6e-8 %
+       (``signoff sim`` at the five corners, commit 818ce86). Under signoff's
+       HSPICE compatibility every point of a dc sweep is a fresh
+       operating-point search. With 200 iterations a gmin or source step, no
+       point of either sweep falls back on the transient search (design
+       notes, "Transient fallback in the DC start-up sweeps").
    * - DR10
      - A static detector keeps drawing current once running, and the disable
        clamps hold na and nb low, which is the inject condition.
