@@ -113,6 +113,8 @@ def test_core_fit_known_answer():
     assert figures["i1_a0_ua"] == pytest.approx(4.5, rel=1e-9)
     assert figures["i1_a1_ua_per_c"] == pytest.approx(-0.007, rel=1e-6)
     assert figures["i1_a2_ua_per_c2"] == pytest.approx(2e-6, rel=1e-5)
+    assert figures["i1_slope_ppm_per_c"] == pytest.approx(-0.007 / 4.5 * 1e6, rel=1e-6)
+    assert figures["i1_curvature_ppm_per_c2"] == pytest.approx(4e-6 / 4.5 * 1e6, rel=1e-5)
     assert figures["i1_fit_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["i1_supply_ua_per_v"] == pytest.approx(0.12, rel=1e-6)
     assert figures["i1_supply_pct_per_v"] == pytest.approx(0.12 / 4.5 * 100, rel=1e-6)
@@ -153,7 +155,31 @@ def test_cores_cli_known_answer(tmp_path):
     assert figures["i2_a2_ua_per_c2"] == pytest.approx(-1e-6, rel=1e-3)
     assert figures["i2_supply_pct_per_v"] == pytest.approx(0.18 / 3.9 * 100, rel=1e-5)
     assert figures["i1_supply_pct_per_v"] == pytest.approx(0.12 / 4.5 * 100, rel=1e-5)
-    assert len(figures) == 18
+    assert figures["i2_curvature_ppm_per_c2"] == pytest.approx(-2e-6 / 3.9 * 1e6, rel=1e-3)
+    assert len(figures) == 22
+    assert not any(name.startswith("residual") for name in figures)
+
+
+def test_cores_cli_prints_the_residual_with_ratios(tmp_path):
+    core_records(tmp_path)
+    result = run_cli("cores", "cores_temp.dat", "cores_supply.dat", "--ratios", 4, 2,
+                     folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+
+    # 4 x (-0.007) - 2 x (-0.013) and 2 x (4 x 2e-6 - 2 x (-1e-6))
+    assert figures["residual_slope_ua_per_c"] == pytest.approx(-0.002, rel=1e-4)
+    assert figures["residual_curvature_ua_per_c2"] == pytest.approx(2e-5, rel=1e-3)
+    assert figures["residual_quadratic_pct"] == pytest.approx(1e-5 * 62.5 ** 2 / 10.2092025 * 100, rel=1e-3)
+    assert len(figures) == 27
+
+
+def test_cores_cli_refuses_a_garbled_ratio(tmp_path):
+    core_records(tmp_path)
+    result = run_cli("cores", "cores_temp.dat", "cores_supply.dat", "--ratios", 4, "two",
+                     folder=tmp_path, temp=27, vdd=1.8)
+    assert result.returncode == 2
+    assert " = " not in result.stdout
 
 
 def test_cores_cli_at_a_hot_corner_with_falling_sweep(tmp_path):
@@ -167,6 +193,47 @@ def test_cores_cli_at_a_hot_corner_with_falling_sweep(tmp_path):
     assert figures["i1_a0_ua"] == pytest.approx(4.5, rel=1e-6)
     assert figures["i1_supply_pct_per_v"] == pytest.approx(0.12 / 4.100728 * 100, rel=1e-5)
     assert figures["i1_fall_ppm"] == pytest.approx(0.87725 / (125 * 4.5) * 1e6, rel=1e-5)
+
+
+# Residual of the subtraction
+
+def test_residual_known_answer():
+    # Offset 10.2 uA, slope -0.002 uA/C and square 1e-5 uA/C2 about 27 C; 10.2092025 uA at 22.5 C
+    figures = blocks.subtraction_residual((4.5, -0.007, 2e-6), (3.9, -0.013, -1e-6), 4, 2, 22.5, 62.5)
+    assert figures["residual_ua"] == pytest.approx(10.2092025, rel=1e-9)
+    assert figures["residual_slope_ua_per_c"] == pytest.approx(-0.002, rel=1e-9)
+    assert figures["residual_curvature_ua_per_c2"] == pytest.approx(2e-5, rel=1e-9)
+    assert figures["residual_linear_pct"] == pytest.approx(-0.00209 * 62.5 / 10.2092025 * 100, rel=1e-9)
+    assert figures["residual_quadratic_pct"] == pytest.approx(1e-5 * 3906.25 / 10.2092025 * 100, rel=1e-9)
+
+
+def test_residual_weighs_each_core_by_its_own_ratio():
+    # Swapping N and M gives a different answer, so neither is read as the other
+    first, second = (4.5, -0.007, 2e-6), (1.0, -0.004, 3e-6)
+    as_given = blocks.subtraction_residual(first, second, 4, 2, 27.0, 62.5)
+    swapped = blocks.subtraction_residual(first, second, 2, 4, 27.0, 62.5)
+    assert as_given["residual_ua"] == pytest.approx(16.0, rel=1e-9)
+    assert as_given["residual_curvature_ua_per_c2"] == pytest.approx(4e-6, rel=1e-9)
+    assert swapped["residual_ua"] == pytest.approx(5.0, rel=1e-9)
+    assert swapped["residual_curvature_ua_per_c2"] == pytest.approx(-16e-6, rel=1e-9)
+
+
+def test_residual_of_matched_curvatures_is_zero():
+    figures = blocks.subtraction_residual((4.8, -0.0079, -1e-6), (4.5, -0.0133, -2e-6), 4, 2, 22.5, 62.5)
+    assert figures["residual_curvature_ua_per_c2"] == pytest.approx(0.0, abs=1e-15)
+    assert figures["residual_quadratic_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("n, m, message", [(0, 2, "must both be positive"), (4, -2, "must both be positive"),
+                                           (1, 2, "not positive")])
+def test_residual_refuses_bad_ratios(n, m, message):
+    with pytest.raises(MeasureError, match=message):
+        blocks.subtraction_residual((4.5, -0.007, 2e-6), (3.9, -0.013, -1e-6), n, m, 22.5, 62.5)
+
+
+def test_core_fit_needs_every_coefficient():
+    with pytest.raises(MeasureError, match="no figure i2_a2_ua_per_c2"):
+        blocks.core_fit({"i2_a0_ua": 4.5, "i2_a1_ua_per_c": -0.01}, "i2")
 
 
 # Subtraction

@@ -89,6 +89,29 @@ def test_parameters_known_answer():
     assert parameters["idd"] == 48e-6
 
 
+def test_residual_takes_the_subtraction_ratios():
+    figures = model.residual_figures(BLOCKS)
+
+    # 3.886 x (-6.8e-7) - 1.9995 x 4.9e-6 uA/C2, doubled
+    curvature = 2 * (3.886 * -6.8e-7 - 1.9995 * 4.9e-6)
+    assert figures["residual_curvature_ua_per_c2"] == pytest.approx(curvature, rel=1e-12)
+    assert figures["residual_slope_ua_per_c"] == pytest.approx(3.886 * -0.0079 - 1.9995 * -0.0133, rel=1e-12)
+
+    # 9.597 uA at 27 C, moved to 22.5 C
+    offset = 3.886 * 4.78 - 1.9995 * 4.49
+    level = offset + 4.5 * (3.886 * 0.0079 - 1.9995 * 0.0133) + 4.5 ** 2 * curvature / 2
+    assert figures["residual_ua"] == pytest.approx(level, rel=1e-12)
+    assert figures["residual_quadratic_pct"] == pytest.approx(curvature / 2 * 62.5 ** 2 / level * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("block, figure", [("subtract", "m0"), ("cores", "i1_a2_ua_per_c2")])
+def test_residual_names_a_missing_figure(block, figure):
+    blocks = {name: dict(figures) for name, figures in BLOCKS.items()}
+    del blocks[block][figure]
+    with pytest.raises(MeasureError, match=f"no {figure}|no figure {figure}"):
+        model.residual_figures(blocks)
+
+
 def test_parameters_name_a_missing_figure():
     blocks = {name: dict(figures) for name, figures in BLOCKS.items()}
     del blocks["subtract"]["m1_per_c"]

@@ -85,6 +85,8 @@ def core_figures(name, temp, temp_current, vdd, supply_current, corner_temp, cor
         f"{name}_a0_ua": a0,
         f"{name}_a1_ua_per_c": a1,
         f"{name}_a2_ua_per_c2": a2,
+        f"{name}_slope_ppm_per_c": a1 / a0 * 1e6,
+        f"{name}_curvature_ppm_per_c2": 2 * a2 / a0 * 1e6,
         f"{name}_fit_error_pct": temp_error / (nominal * 1e6) * 100,
         f"{name}_supply_ua_per_v": slope,
         f"{name}_supply_pct_per_v": slope / (supply_side * 1e6) * 100,
@@ -92,7 +94,42 @@ def core_figures(name, temp, temp_current, vdd, supply_current, corner_temp, cor
     }
 
 
+def core_fit(figures, name):
+    """A core's quadratic fit about the reference temperature, uA, from its figures."""
+    try:
+        return tuple(figures[f"{name}_{suffix}"] for suffix in ("a0_ua", "a1_ua_per_c", "a2_ua_per_c2"))
+    except KeyError as error:
+        raise MeasureError(f"no figure {error.args[0]} for the fit of {name}") from None
+
+
 # Subtraction
+
+def subtraction_residual(first, second, n, m, center, half_range):
+    """Slope and curvature of N*I1 - M*I2 from the cores' quadratic fits about the reference temperature,
+    and its linear and quadratic terms over half the range, in percent of its value at the range's centre."""
+    if not (n > 0 and m > 0):
+        raise MeasureError(f"ratios N = {n:g} and M = {m:g} must both be positive")
+    if not half_range > 0:
+        raise MeasureError(f"half range {half_range:g} C is not positive")
+
+    # Combine the two fits term by term
+    offset, slope, square = (n * a - m * b for a, b in zip(first, second))
+
+    # Move to the range's centre
+    shift = center - REFERENCE_TEMP
+    level = offset + slope * shift + square * shift ** 2
+    if not level > 0:
+        raise MeasureError(f"N*I1 - M*I2 is {level:.4g} uA at {center:g} C, not positive")
+    centre_slope = slope + 2 * square * shift
+
+    return {
+        "residual_ua": level,
+        "residual_slope_ua_per_c": slope,
+        "residual_curvature_ua_per_c2": 2 * square,
+        "residual_linear_pct": centre_slope * half_range / level * 100,
+        "residual_quadratic_pct": square * half_range ** 2 / level * 100,
+    }
+
 
 def effective_ratios(copy_n, copy_both):
     """N and M along the temperature sweep, from runs with the M copy off and on."""
@@ -228,6 +265,13 @@ def run_cores(args):
     figures = {}
     figures.update(core_figures("i1", temp, temp_i1, vdd, supply_i1, corner_temp, corner_vdd, args.agree))
     figures.update(core_figures("i2", temp, temp_i2, vdd, supply_i2, corner_temp, corner_vdd, args.agree))
+
+    # Combine the two fits with the subtraction's ratios when given
+    if args.ratios:
+        n, m = args.ratios
+        center, half_range = (temp.max() + temp.min()) / 2, (temp.max() - temp.min()) / 2
+        figures.update(subtraction_residual(core_fit(figures, "i1"), core_fit(figures, "i2"), n, m,
+                                            center, half_range))
     report(figures)
 
 
@@ -305,6 +349,8 @@ def build_parser():
                        help="largest relative difference of the two sweeps at the corner")
     cores.add_argument("--min-current", type=number, default=0.5e-6,
                        help="lowest core current taken as running, A")
+    cores.add_argument("--ratios", type=number, nargs=2, metavar=("N", "M"),
+                       help="also print the slope and curvature of N*I1 - M*I2 and its terms over the sweep")
     cores.set_defaults(run=run_cores)
 
     subtract = commands.add_parser("subtract", help="effective N and M and their temperature fit "

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from varsub.blocks import core_fit, subtraction_residual
 from varsub.materials import top_level
 from varsub.measure import MeasureError, naming, number, read_table, report, run_command
 
@@ -98,6 +99,21 @@ def model_parameters(blocks, vdd_ref, idd):
     if parameters["idd"] < 0:
         raise MeasureError(f"supply current {idd:g} A is negative")
     return parameters
+
+
+def residual_figures(blocks):
+    """Slope and curvature of N*I1 - M*I2 from the cores' fits, with the subtraction block's N and M at 27 C."""
+    for block in ("cores", "subtract"):
+        if block not in blocks:
+            raise MeasureError(f"no figures from the {block} block bench")
+    ratios = []
+    for name in ("n0", "m0"):
+        if name not in blocks["subtract"]:
+            raise MeasureError(f"the subtract block bench printed no {name}")
+        ratios.append(blocks["subtract"][name])
+    with naming("cores block bench"):
+        first, second = core_fit(blocks["cores"], "i1"), core_fit(blocks["cores"], "i2")
+    return subtraction_residual(first, second, *ratios, (TEMP_START + TEMP_STOP) / 2, (TEMP_STOP - TEMP_START) / 2)
 
 
 def model_card(parameters):
@@ -365,6 +381,7 @@ def run_bench(args):
         "tau_f_us": blocks["output"]["tau_f_us"],
         "coupling_pf": blocks["cores"]["coupling_pf"],
     }
+    figures.update(residual_figures(blocks))
 
     # Sweep the ripple over the spectrum when asked
     if spectrum:
