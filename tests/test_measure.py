@@ -132,6 +132,38 @@ def test_tc_box_method_known_answer():
     assert falling["tc_ppm"] == pytest.approx(160.0, rel=1e-9)
 
 
+def test_shape_known_answer():
+    # Terms of 0.05, -0.12 and 0.03 uA over 10 uA
+    temp = np.linspace(-40, 85, 126)
+    t = (temp - 22.5) / 62.5
+    iout = (10 + 0.05 * t - 0.12 * t ** 2 + 0.03 * t ** 3) * UA
+    figures = measure.shape_figures(temp, iout)
+    mean = iout.mean()
+    assert figures["linear_pct"] == pytest.approx(0.05e-6 / mean * 100, rel=1e-6)
+    assert figures["quadratic_pct"] == pytest.approx(-0.12e-6 / mean * 100, rel=1e-6)
+    assert figures["cubic_pct"] == pytest.approx(0.03e-6 / mean * 100, rel=1e-6)
+
+    # Check a falling sweep gives the same terms
+    falling = measure.shape_figures(temp[::-1], iout[::-1])
+    assert falling["quadratic_pct"] == pytest.approx(figures["quadratic_pct"], rel=1e-9)
+
+
+def test_shape_takes_the_range_centre_not_the_first_point():
+    # A pure square about 40 C leaves a linear term about the centre of 0 to 50 C
+    temp = np.linspace(0, 50, 51)
+    iout = (10 + 1e-3 * (temp - 40) ** 2) * UA
+    figures = measure.shape_figures(temp, iout)
+    mean = iout.mean()
+    assert figures["quadratic_pct"] == pytest.approx(1e-3 * 25 ** 2 * 1e-6 / mean * 100, rel=1e-6)
+    assert figures["linear_pct"] == pytest.approx(2e-3 * (25 - 40) * 25 * 1e-6 / mean * 100, rel=1e-6)
+    assert figures["cubic_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_shape_needs_four_points():
+    with pytest.raises(measure.MeasureError, match="a cubic needs at least 4"):
+        measure.shape_figures(np.array([-40.0, 22.5, 85.0]), np.array([9.9, 10.0, 9.8]) * UA)
+
+
 def test_line_regulation_known_answer():
     vdd = np.linspace(1.62, 1.98, 37)
     iout = 10 * UA * (1 + 0.01 * (vdd - 1.8))
@@ -150,7 +182,9 @@ def test_tc_cli_reads_record_in_signoff_dir(tmp_path):
     figures = figures_of(result.stdout)
     assert figures["tc_ppm"] == pytest.approx(160.0, rel=1e-6)
     assert figures["iref_mean_ua"] == pytest.approx(10.0, rel=1e-6)
-    assert set(figures) == {"tc_ppm", "iref_min_ua", "iref_max_ua", "iref_mean_ua"}
+    assert set(figures) == {"tc_ppm", "iref_min_ua", "iref_max_ua", "iref_mean_ua", "linear_pct", "quadratic_pct",
+                            "cubic_pct"}
+    assert figures["cubic_pct"] == pytest.approx(1.0, rel=1e-6)
 
 
 def line_record(path, vdd, iout, i1, i2, ncopy_gap, mcopy_gap):

@@ -150,13 +150,25 @@ def box_slope(scale, iout):
     return (iout.max() - iout.min()) / (mean * span)
 
 
+def shape_figures(temp, iout):
+    """Linear, quadratic and cubic terms of iout over half the temperature range, percent of its mean."""
+    if temp.size < 4:
+        raise MeasureError(f"{temp.size} points, a cubic needs at least 4")
+    center, half_range = (temp.max() + temp.min()) / 2, (temp.max() - temp.min()) / 2
+    coefficients = np.polynomial.polynomial.polyfit((temp - center) / half_range, iout, 3)
+    terms = coefficients / iout.mean() * 100
+    return {"linear_pct": float(terms[1]), "quadratic_pct": float(terms[2]), "cubic_pct": float(terms[3])}
+
+
 def temperature_figures(temp, iout):
-    return {
+    figures = {
         "tc_ppm": box_slope(temp, iout) * 1e6,
         "iref_min_ua": iout.min() * 1e6,
         "iref_max_ua": iout.max() * 1e6,
         "iref_mean_ua": iout.mean() * 1e6,
     }
+    figures.update(shape_figures(temp, iout))
+    return figures
 
 
 def line_figures(vdd, iout):
