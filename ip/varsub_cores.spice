@@ -14,24 +14,24 @@ xa_m5_2 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20
 xa_m5_3 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_m5_4 kick_a kick_a na na sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* core A resistor driver, K = 2 wider than m1
-xa_m2_1 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ K = 2 adds the overdrive share that halves core A's slope
-xa_m2_2 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_3 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_4 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_5 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_6 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* core A resistor driver, twice m1's width at half its length
+xa_m2_1 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ width twice m1's halves core A's slope; L = 2 flattens it by another 15%, which weighs the N copy's curvature less
+xa_m2_2 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_3 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_4 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_5 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_6 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_7 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa_m2_8 da kick_a ra vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * R_A, high-resistance poly, 2 um wide against the poly width shift
-xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=91 $ seven 91 um segments, about 103 kohm; centres Iref between the crossing corners
-xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=91
-xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=91
-xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=91
-xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=91
-xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=91
-xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=91
+xa_r1 ra ra1 vss sky130_fd_pr__res_high_po w=2 l=91.03 $ seven 91.03 um segments, about 103 kohm; with R_B, centres Iref and sets the slope match
+xa_r2 ra1 ra2 vss sky130_fd_pr__res_high_po w=2 l=91.03
+xa_r3 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=91.03
+xa_r4 ra3 ra4 vss sky130_fd_pr__res_high_po w=2 l=91.03
+xa_r5 ra4 ra5 vss sky130_fd_pr__res_high_po w=2 l=91.03
+xa_r6 ra5 ra6 vss sky130_fd_pr__res_high_po w=2 l=91.03
+xa_r7 ra6 vss vss sky130_fd_pr__res_high_po w=2 l=91.03
 
 * core A PMOS sources
 xa_p1_1 q1a pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 at 5 uA, near weak inversion, saturated at the 0.19 V that its cascode leaves
@@ -74,15 +74,15 @@ xb_m5_2 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20
 xb_m5_3 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_m5_4 kick_b kick_b nb nb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* core B resistor driver, K = 1/8 of m1
-xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=3 ps=3 $ W/L 1.2, so the threshold term dominates; 1.2 um2 halves the 0.6/0.5 device's V_T sigma
+* core B resistor driver, short channel
+xb_m2 db kick_b rb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ W/L 6 at L = 0.25 bends I2 down at both ends of the range, against the N copy's curvature
 
 * R_B, high-resistance poly with generic poly in series for a larger tc1
-xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=84 $ five 84 um segments, the same material as R_A so the two track
-xb_r2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2 l=84
-xb_r3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2 l=84
-xb_r4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2 l=84
-xb_r5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2 l=84
+xb_r1 rb rb1 vss sky130_fd_pr__res_high_po w=2 l=85.62 $ five 85.62 um segments, the same material as R_A so the two track
+xb_r2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2 l=85.62
+xb_r3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2 l=85.62
+xb_r4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2 l=85.62
+xb_r5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2 l=85.62
 xb_r6 rb5 vss sky130_fd_pr__res_generic_po w=2 l=93.4 $ 2.3 kohm, about 3% of R_B
 
 * core B PMOS sources

@@ -297,7 +297,8 @@ def build():
 
     # Place the NMOS rows on each side of the channel, with core B's m2 and the clamps beside core B
     nmos = Level("nmos", units.snap(block.bbox.y2 + 1500 + units.HEAD_POLY))
-    row_a_width = 18 * (2 * units.SD + 4000) + 17 * UNIT_GAP
+    row_a_length = sum(float(elements[name].params["l"]) for name, _ in CORE_A_NMOS if name != "dummy")
+    row_a_width = 18 * 2 * units.SD + nm(row_a_length) + 2 * nm(float(elements["xa_m2_1"].params["l"])) + 17 * UNIT_GAP
     nmos.row(canvas, schematic, CORE_A_NMOS, -CHANNEL_EDGE - row_a_width)
     trunks.x["na"] = -CHANNEL_EDGE - row_a_width - 1500
     first = len(nmos.placed)
