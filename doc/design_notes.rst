@@ -2,9 +2,9 @@ Varsub design notes
 ===================
 
 Varsub takes the currents of two self-biased cores and subtracts them,
-Iref = N*I1 - M*I2 with N = 4 and M = 2. Each core runs near 4.8 uA at tt. Core A
-falls by about 1600 ppm/K and core B by about 2900 ppm/K, so N*I1 (about 18.6 uA)
-and M*I2 (about 9 uA) fall by nearly the same current and Iref stays near 9.6 uA.
+Iref = N*I1 - M*I2 with N = 4 and M = 2. Each core runs near 4.9 uA at tt. Core A
+falls by about 1400 ppm/K and core B by about 2450 ppm/K, so N*I1 (about 19.3 uA)
+and M*I2 (about 9.7 uA) fall by nearly the same current and Iref stays near 9.6 uA.
 The figures in these notes come from ``signoff sim signoff/varsub.toml BENCH
 --corner CORNER`` with the bench and corner named beside each figure. Figures
 of the first release were taken on its schematics, and figures of the second
@@ -35,14 +35,17 @@ cascodes have a V_SG about 0.19 V below that of the 10/4 units at ss and
 the same V_SD. The M copy in varsub_subtract has eight of the same cascode
 units on pb, so its drain sits exactly where core B's p2 drain sits.
 
-The slopes are set by three choices:
+The slopes and their curvature are set by three choices:
 
-* R_A is seven 91 um segments of res_high_po, 2 um wide.
-* R_B is five 84 um segments of res_high_po and one 93.4 um segment of
+* R_A is seven 91.03 um segments of res_high_po, 2 um wide.
+* R_B is five 85.62 um segments of res_high_po and one 93.4 um segment of
   res_generic_po, so the two resistors are mostly one material and track
   across the sheet corners, while R_B keeps a slightly larger tc1.
-* m2 is twice m1 in core A, which adds an overdrive share and flattens it, and
-  one eighth of m1 in core B (1.2/1 um), so its threshold term dominates.
+* m2 of core A is eight 10/2 um units, twice m1's width at half its length,
+  which adds a share to the resistor voltage that rises with temperature and
+  flattens I1. m2 of core B is one 1.5/0.25 um device in strong inversion, so
+  I2 falls steeply, and its short channel bends I2 down at both ends of the
+  range (see "Curvature").
 
 Start-up and enable
 -------------------
@@ -129,6 +132,146 @@ model bench on the tree of commit ea38811 reads M at the corner as 2.002 (tt),
 2.006 (ss_cold), 2.000 (ff_hot), 2.002 (ff_hot_lowvdd) and 2.002
 (ss_cold_highvdd), and N as before.
 
+Curvature
+---------
+
+With the slopes matched, what is left of Iref over temperature is a bow. The
+temp_sweep measurement fits Iref with a cubic in t = (T - 22.5 C) / 62.5 C and
+prints the linear, quadratic and cubic terms in percent of the mean Iref
+(linear_pct, quadratic_pct, cubic_pct). A pure cubic of the size found here
+(+0.35 to +0.41%) has a box figure of 56 to 66 ppm/C, so the quadratic term is
+cancelled and the linear term is set near minus the cubic term, which removes
+the cubic's best straight line. Two project rows hold the result on the extracted netlists:
+tc_all_corners (at most 50 ppm/C at every corner) and tc_typical_matched (at
+most 25 ppm/C at tt).
+
+The table gives Iref with the load at 0.2 V, before the match (local ``signoff
+sim signoff/varsub.toml temp_sweep`` on commit 9359aed, terms from the
+measurement of commit 468cfde applied to its records) and after it (the same
+bench on commit 6d8b683). With the load at 1.0 V the box figure moves by at
+most 1.3 ppm/C, and the highest at tt is 24.3 ppm/C.
+
+================  =====  ======  =========  =====  =====  ======  =========  =====
+Corner            Before                           After
+----------------  -------------------------------  -------------------------------
+\                 tc     linear  quadratic  cubic  tc     linear  quadratic  cubic
+                  ppm/C  %       %          %      ppm/C  %       %          %
+================  =====  ======  =========  =====  =====  ======  =========  =====
+tt                127.9  -0.71   -1.16      +0.38  23.5   -0.13   -0.26      +0.13
+ss_cold           123.9  -0.66   -1.20      +0.40  37.7   -0.02   -0.32      +0.16
+ff_hot            131.1  -0.74   -1.15      +0.37  30.2   -0.21   -0.23      +0.12
+ff_hot_lowvdd     112.9  -0.65   -1.08      +0.41  38.7   +0.11   -0.22      +0.12
+ss_cold_highvdd   139.5  -0.75   -1.23      +0.35  49.1   -0.35   -0.32      +0.15
+================  =====  ======  =========  =====  =====  ======  =========  =====
+
+Iref over temperature now spans 7.92 to 11.96 uA over the corners and both
+loads, against 7.71 to 12.26 uA before, so its margin in the 7.5 to 12.5 uA
+window grew at both ends.
+
+The cores block bench prints each core's slope and curvature from its
+quadratic fit about 27 C (i1_slope_ppm_per_c, i1_curvature_ppm_per_c2, the
+second derivative over the current, and the same for I2) and, with
+``--ratios 4 2``, the residual of the subtraction N*I1'' - M*I2''
+(residual_curvature_ua_per_c2) and its quadratic term over the range in
+percent of N*I1 - M*I2 (residual_quadratic_pct). The model bench prints the
+same residual with the subtraction block's N and M at 27 C. Before is the
+local ``signoff sim signoff/varsub_cores.toml cores_block`` on commit 2b0eadd,
+after is the local ``signoff run signoff/varsub_cores.toml`` on commit
+6d8b683, both on the extracted varsub_cores.
+
+================  ========  ==========  ========  ==========  =============  =========
+Corner            I1 slope  I1          I2 slope  I2          N*I1''-M*I2''  quadratic
+                  (ppm/C)   curvature   (ppm/C)   curvature   (uA/C2)        term (%)
+                            (ppm/C2)              (ppm/C2)
+================  ========  ==========  ========  ==========  =============  =========
+Before
+tt                -1644     -0.28       -2960     +2.19       -2.51e-5       -0.48
+ss_cold           -1643     -0.44       -2950     +1.80       -2.19e-5       -0.47
+ff_hot            -1632     -0.19       -2960     +2.64       -3.15e-5       -0.52
+ff_hot_lowvdd     -1731     -0.27       -3066     +1.40       -1.51e-5       -0.35
+ss_cold_highvdd   -1555     -0.30       -2871     +3.07       -4.02e-5       -0.61
+After
+tt                -1406     -0.10       -2459     -2.11       +1.85e-5       +0.36
+ss_cold           -1411     -0.26       -2494     -2.41       +1.60e-5       +0.34
+ff_hot            -1388     -0.00       -2410     -1.84       +2.07e-5       +0.35
+ff_hot_lowvdd     -1477     -0.07       -2614     -2.46       +1.87e-5       +0.43
+ss_cold_highvdd   -1332     -0.14       -2315     -1.70       +1.68e-5       +0.26
+================  ========  ==========  ========  ==========  =============  =========
+
+The residual is not driven to zero, because N is not constant. The N copy's
+drain sits at about 0.25 V against about 0.58 V on core A's m1, and the gap
+shrinks from 0.41 V at -40 C to 0.27 V at 85 C, so N rises with temperature
+and bends down: a quadratic fit of the subtraction block's own N record at tt
+gives +1.05% and -0.21% of N over the half range. Weighted by N*I1, which is
+about twice Iref, N's own bend and the product of N's and I1's slopes add
+about -0.65% of Iref to the quadratic term. The cores therefore carry a
+residual of about +0.35% against it, and the match is set on the temperature
+sweep of the whole circuit, not on the residual. The model bench's residual
+with the subtraction's N and M reads +0.28 to +0.46% after the change and
+-0.37 to -0.64% before (local ``signoff sim signoff/varsub.toml model`` on
+commits 6d8b683 and 2b0eadd).
+
+The knob was chosen from the kit's models and from temperature sweeps of the
+whole circuit on the schematics, with decks written for the purpose and not
+kept (each tuned R_A and R_B to hold Iref and the linear term at tt). The
+candidates read:
+
+* R_B's share of generic poly. In the kit's models (sky130A's ngspice models)
+  the res_high_po body has tc1 = 0.514e-3/K and tc2 = 1.22e-6/K2, and
+  res_generic_po has tc1 = 0.892e-3/K and tc2 = 0.844e-6/K2. The curvature of
+  1/R is tc1^2 - tc2, about -0.96e-6/K2 (-0.37% over the half range) for
+  res_high_po and -0.05e-6/K2 for res_generic_po. Moving all of R_B to
+  generic poly would bend I2 up by only 0.35% and steepen it by 2.4%, the
+  wrong way, and at 3% the share moves I2's quadratic term by 0.01%. The
+  res_high_po head terms (tc1 = -0.43e-3, tc2 = 12e-6 in the ngspice model)
+  are absent from the model that signoff simulates, and the heads are about
+  1% of each strip.
+* Core A's overdrive share. Six to twelve m2 units moved I1's quadratic term
+  by less than 0.03% of I1. Flattening core A does help, because it lowers
+  N*I1 against Iref and with it the weight of N's bend, so m2's units were
+  shortened to 2 um (I1's linear term from -10.2% to -8.7% of I1).
+* N and M. With the two cores' shapes fixed, the slope match fixes N*I1 and
+  M*I2 against Iref, so the ratios set no curvature of their own.
+* Core B's m2. Its length sets I2's bend while its slope stays steep. I2's
+  quadratic term over the half range reads +0.42% of I2 at 1.2/1 um, -0.07%
+  at 0.8/0.5 um, -0.31% at 1.5/0.35 um and -0.40% at 1.5/0.25 um, with its
+  linear term between -15% and -19%. Of the single devices tried, only
+  1.5/0.25 um meets both aims.
+
+The costs of the short device, on the extracted netlists:
+
+==============================  =====================  =====================
+Figure                          Before                 After
+==============================  =====================  =====================
+Line regulation (%/V)           0.02 to 1.15           0.12 to 1.45
+Core A / core B supply slope    1.00-1.47 / 2.50-2.82  1.46-1.88 / 4.38-5.30
+(%/V)
+Rejection at 1 kHz (dB)         37.8 to 60.4           36.8 to 54.6
+Rejection at 1 MHz, tt (dB)     16.2                   16.1
+Sigma/mean at tt, ss_cold,      2.57, 3.19, 2.22%      3.40, 3.85, 3.17%
+ff_hot
+Loop overshoot (%)              3.5 to 5.7             3.3 to 5.7
+==============================  =====================  =====================
+
+After is from the local runs on commit 6d8b683 (line and op at every corner,
+psrr and loop at tt and loop at every corner, ``make mismatch-corners`` and
+``make model-spectrum``, run with ``-j 3``); before is from the README's CI
+run, ``make model-spectrum`` on commit ea38811 and the mismatch figures
+under "Mismatch at the corners". The short m2 draws more current as its
+drain rises with the supply (drain-induced barrier lowering), so core B moves
+more with the supply, and the imbalance of the two cores' supply slopes moved
+from the ss corners to tt and the ff corners. Every row still holds.
+
+One alternative was found that keeps the supply slopes and the sigma:
+sixteen 10/4 um units in core A's m2 and core B's m2 as two series pairs of
+two parallel 1.5/0.25 um devices. On the schematics it read 28.9 ppm/C at tt,
+at most 47.6 ppm/C at the corners, a line regulation of at most 1.06 %/V and
+a sigma of about 3.1% at tt in 100 samples of the exploration decks, so it
+misses the 25 ppm/C aim at tt and was not taken. What is left of the bow is
+N's own, and it would go at its cause: a probe that held the N copy's
+cascode gate with an ideal source, so that the copy's drain sat at 0.44 V,
+cut the quadratic term of N*I1 from -0.39% to -0.30% of N*I1.
+
 Behavioural model
 -----------------
 
@@ -171,22 +314,23 @@ Mismatch at the corners
 
 ``make mismatch-corners`` runs op with 50 fixed-seed mismatch samples at
 ss_cold and ff_hot, on the extracted netlists; its record is
-doc/mismatch_corners.txt. The sigma row runs at tt; its figures below are
-from the 50 samples of the local ``signoff run signoff/varsub.toml`` on commit
-2d7c326, with I1 and I2 read from each sample's op log.
+doc/mismatch_corners.txt. The sigma row runs at tt. The figures below are
+from ``make mismatch-corners`` and from the 50 samples of ``signoff sim
+signoff/varsub.toml op``, both local runs on commit 6d8b683, and the figures
+in parentheses from the runs on commit 2d7c326 before the curvature match.
 
-==========  ==============  ===========  ===========
-Corner      Iref            I1           I2
-            sigma/mean      sigma/mean   sigma/mean
-==========  ==============  ===========  ===========
-tt          2.57%           1.23%        2.05%
-ss_cold     3.19%           1.42%        2.08%
-ff_hot      2.22%           1.11%        2.15%
-==========  ==============  ===========  ===========
+==========  ==============  ==============  ==============
+Corner      Iref            I1              I2
+            sigma/mean      sigma/mean      sigma/mean
+==========  ==============  ==============  ==============
+tt          3.40% (2.57%)   1.39% (1.23%)   2.97% (2.05%)
+ss_cold     3.85% (3.19%)   1.61% (1.42%)   2.84% (2.08%)
+ff_hot      3.17% (2.22%)   1.24% (1.11%)   3.26% (2.15%)
+==========  ==============  ==============  ==============
 
 The first release read 3.2% at tt. The row's limit is 5%. The plan aims at
-3.0%, which ss_cold misses by 0.19%; see "Mismatch at ss_cold" under design
-failures.
+3.0%, which ss_cold misses by 0.85%, mostly through core B's short m2 (see
+"Curvature" and "Mismatch at ss_cold").
 
 Extraction
 ----------
@@ -196,7 +340,8 @@ and each strip is drawn with that length equal to the schematic's, so the
 heads add no resistance. The extraction adds wiring capacitance only.
 ``make extraction-shift`` runs op at tt with the load at 1.0 V on the
 schematics and on the extracted netlists (record in doc/extraction_shift.txt):
-both read 9.58655 uA, a shift of 0%. The local ``signoff run
+both read 9.56121 uA on commit 6d8b683 (9.58655 uA before the curvature
+match), a shift of 0%. The local ``signoff run
 signoff/varsub.toml`` on commit 2d7c326, on the extracted netlists, read the
 same DC figures as the schematic runs of the repairs (Iref 7.71 to 12.15 uA,
 line regulation 0.02 to 1.15 %/V). The AC and transient figures moved: supply
@@ -407,8 +552,10 @@ Mismatch at ss_cold
   on the schematics, 1.7/1.4 um and 2.4/2 um. They read 3.02% and 3.07%,
   hardly lower (the rest of I2's sigma was not split by device), and both
   moved core B's slope so far that the iref_over_temperature_min row left its
-  window. 1.2/1 um is kept. The sigma
-  row (5%, at tt) is met; the plan's 3.0% stays unmet at ss_cold.
+  window. 1.2/1 um was kept then. The curvature match later shortened core
+  B's m2 to 1.5/0.25 um, 0.375 um2, which raised sigma/mean to 3.85% at
+  ss_cold and 3.40% at tt. The sigma row (5%, at tt) is met; the plan's 3.0%
+  stays unmet at ss_cold.
 
 Aggressor run over its CPU budget on the extracted netlists
   The first whole run on the extracted netlists (on commit 50beb59) took 617
@@ -488,3 +635,13 @@ Aggressor over its time-out on a slower machine
   tt against 99.57 mV. In the CI run on commit e7014b6 (.ci/run on a clean
   clone, wall time 1058 s) each corner took 484 to 503 s beside the other
   benches.
+
+Curvature match on the cores' fits alone
+  The plan set the curvature by N*I1'' = M*I2'' from the cores' quadratic
+  fits. On the tree of commit 2b0eadd that residual was -0.48% of Iref at tt
+  (cores block bench) while the whole circuit's quadratic term was -1.16%,
+  and core B's m2 at 1/0.5 um, which brings that residual near zero, left
+  -0.62% in the whole circuit (schematics, exploration decks). The N copy's own bend and slope (see "Curvature") make up the
+  difference. The match is now set on the whole circuit's temperature sweep,
+  with the cores carrying a residual of about +0.35%, and core A was
+  flattened so that N's bend weighs less.
