@@ -178,6 +178,14 @@ class Canvas:
         self.cell.shapes(self.layout.layer(*TEXT[metal])).insert(db.Text(text, db.Trans(x, y)))
 
 
+def new_cell(name):
+    """An empty layout in nm database units with one top cell, and a canvas on that cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    return layout, top, Canvas(top)
+
+
 def extent_of(shapes):
     boxes = [box for _, box in shapes]
     extent = boxes[0]

@@ -3,7 +3,6 @@
 import collections
 import pathlib
 
-import klayout.db as db
 
 import units
 from units import Box, Device, nm
@@ -260,10 +259,7 @@ def extend_pad(canvas, pad, y):
 def build():
     elements = units.read_subcircuit(SCHEMATIC, CELL)
     schematic = units.transistors(elements)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
-    canvas = units.Canvas(top)
+    layout, top, canvas = units.new_cell(CELL)
     print(f"placing {len(schematic)} transistors from {SCHEMATIC.relative_to(ROOT)}")
 
     trunk_xs = {net: (index * 2 - len(CHANNEL) + 1) * units.TRUNK_PITCH // 2 for index, net in enumerate(CHANNEL)}

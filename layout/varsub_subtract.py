@@ -4,7 +4,6 @@ import collections
 import dataclasses
 import pathlib
 
-import klayout.db as db
 
 import units
 from units import Box, Device, nm
@@ -226,10 +225,7 @@ def draw_filters(canvas, elements, bottom):
 def build():
     elements = units.read_subcircuit(SCHEMATIC, CELL)
     schematic = units.transistors(elements)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
-    canvas = units.Canvas(top)
+    layout, top, canvas = units.new_cell(CELL)
 
     # Place the NMOS rows inside a p-tap ring and the PMOS rows above, inside an n-tap ring
     count = sum(len(row.devices) for row in NMOS_ROWS + PMOS_ROWS)

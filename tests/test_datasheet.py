@@ -78,16 +78,22 @@ model_temperature,ff_hot,1.39,%,schematic
 """
 
 
-def project(tmp_path, values=VALUES, table=TABLE, config_text=CONFIG):
+def write_run(tmp_path, limits, config_text, verdict, table, values):
+    """A configuration with its limits file and signoff's folder of one run of it."""
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "demo.limits.toml").write_text(LIMITS)
+    (tmp_path / "signoff" / "demo.limits.toml").write_text(limits)
     config = tmp_path / "signoff" / "demo.toml"
     config.write_text(config_text)
     folder = tmp_path / "build" / "demo"
     (folder / "spec").mkdir(parents=True)
-    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict}))
     (folder / "spec" / "table.md").write_text(table)
     (folder / "spec" / "values.csv").write_text(values)
+    return config, folder
+
+
+def project(tmp_path, values=VALUES, table=TABLE, config_text=CONFIG):
+    config, folder = write_run(tmp_path, LIMITS, config_text, "OPEN", table, values)
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text(f"Title\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n\nAfter\n")
     return config, folder, sheet
@@ -267,15 +273,7 @@ def psrr_record(corner, frequencies=SWEEP_HZ):
 
 
 def corner_project(tmp_path, values=CORNER_VALUES):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "demo.limits.toml").write_text(CORNER_LIMITS)
-    config = tmp_path / "signoff" / "demo.toml"
-    config.write_text(CORNER_CONFIG)
-    folder = tmp_path / "build" / "demo"
-    (folder / "spec").mkdir(parents=True)
-    (folder / "report.json").write_text(json.dumps({"verdict": "PASS"}))
-    (folder / "spec" / "table.md").write_text(CORNER_TABLE)
-    (folder / "spec" / "values.csv").write_text(values)
+    config, folder = write_run(tmp_path, CORNER_LIMITS, CORNER_CONFIG, "PASS", CORNER_TABLE, values)
     psrr = []
     for corner in CORNER_NAMES:
         bench = folder / "spec" / "psrr" / f"{corner}_vload_1.0"
