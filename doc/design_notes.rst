@@ -339,6 +339,11 @@ ss_cold     3.85% (3.19%)   1.61% (1.42%)   2.84% (2.08%)
 ff_hot      3.17% (2.22%)   1.24% (1.11%)   3.26% (2.15%)
 ==========  ==============  ==============  ==============
 
+After the filtered subtraction was merged, the record was made again on
+commit c7d487c: 3.78% at ss_cold and 3.18% at ff_hot, and the op bench's 50
+samples at tt read 3.38%. The gate filters carry no DC current, so the small
+change comes from the new extraction of varsub_subtract.
+
 The first release read 3.2% at tt. The row's limit is 5%. The plan aims at
 3.0%, which ss_cold misses by 0.85%, mostly through core B's short m2 (see
 "Curvature" and "Mismatch at ss_cold").
