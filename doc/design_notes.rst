@@ -519,7 +519,9 @@ Ripple   Quantity (per volt)   tt          ss_cold     ff_hot      ff_hot_lowvdd
 
 The psrr bench on the same tree reads 43.0, 37.9, 41.5, 40.7 and 36.4 dB at
 1 MHz (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_highvdd), against the
-specification's 30 dB.
+specification's 30 dB. After the curvature match of the cores (see
+"Curvature"), the CI run of commit 82cb5e1 reads 41.8, 37.2, 40.4, 40.7 and
+35.9 dB.
 
 Note that 1 MHz now sits in a notch. Between 100 kHz and 100 MHz the
 rejection is 22 to 26 dB at every corner, except near 1 MHz, where the gate
@@ -863,6 +865,18 @@ Aggressor bank as one instance
   last ``make aggressor-long`` record. The ten-instance bench reads 0.2668% at
   the same 4.0 us, so that difference comes from the record's 20 ps step and
   4.3 us, not from the multiplier.
+
+  With the second filter section in, tau_f in the deck is 2.0 us, the
+  slowest corner's tau_F (output_block at ff_hot_lowvdd), so the bank runs
+  for 9.4 us. A lab deck that stepped 2 nA into na and pb of the whole
+  circuit, on the tree of commit 9ca2f52 with the subtraction's schematic,
+  put the output within 5% of its shift after 4.3 to 6.8 us over the corners
+  (ff_hot_lowvdd the longest), against 1.8 to 2.9 us before the change, so
+  9.4 us has margin. In the CI run of commit 82cb5e1 the deviation read 0.18
+  to 0.49% and each corner's analysis took 185 to 198 s. Those decks, run
+  again by hand under /usr/bin/time, used 177 to 184 CPU-seconds each.
+  ``make aggressor-long`` (14 us) on commit c7d487c read the same deviations
+  within 0.1% of themselves.
 
 M copy's leakage not measured
   subtract_block takes N from a run with the M copy off and checked that the

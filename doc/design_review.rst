@@ -6,7 +6,8 @@ it at the worst corner. Each finding below gives the failing case, its
 severity, the fix that the design took, and the test or run that covers it with
 that run's result. A second review of the plan added three more cases, listed
 after the first fifteen, and the review of the first release added DR16 to
-DR25, listed last.
+DR25. The review of the plan for the fourth to sixth releases added DR26 to
+DR31, listed last.
 
 Results are from the local run of ``signoff run signoff/varsub.toml`` on
 commit 2d7c326 (2026-12-25, five corners), which simulates varsub_cores and
@@ -17,7 +18,11 @@ signoff/varsub_cores.toml`` and ``signoff run signoff/varsub_subtract.toml``
 on the same commit. The headroom and margin figures are from ``signoff sim
 signoff/varsub.toml headroom --corner ss_cold`` and ``signoff sim
 signoff/varsub.toml margins --corner ss_cold --schematic``, which no row
-reads.
+reads. DR26 to DR28 take their results from the CI run of commit 82cb5e1
+(``.ci/run`` on a clean clone with an empty HOME and only the system
+directories on PATH, 2026-12-25), where every configuration ended SIGNOFF
+PASS. Where the fourth release changed the result of an earlier entry, that
+entry ends with the figure from the same CI run.
 
 First review
 ------------
@@ -63,7 +68,9 @@ First review
      - Serious
      - The cores were sized against all five corners at once.
      - The tc row is met at every corner, worst 139 ppm/C at
-       ss_cold_highvdd. tc_typical reads 128 ppm/C.
+       ss_cold_highvdd. tc_typical reads 128 ppm/C. Fourth release: 23.5 to
+       49.1 ppm/C over the corners, 24.3 ppm/C at tt, after the curvature
+       match (DR27).
    * - DR5
      - The output gate starts a full V_SG from its final value, so settling
        takes about 8 tau_F, 22 us at ss_cold with the plan's tau_F.
@@ -72,7 +79,9 @@ First review
        capacitance included.
      - startup_fast is met at every corner, worst 4.8 us at ss_cold.
        startup_slow settles during the ramp (0 us). The enable_settle row
-       reads at most 7.4 us.
+       reads at most 7.4 us. Fourth release: the two-section filter puts
+       tau_F at 1.26 to 1.99 us, startup_fast reads at most 6.49 us and
+       enable_settle at most 15.5 us (ss_cold).
    * - DR6
      - The bank's current pulse slews the rail at 1.2e8 to 3.1e8 V/s, and
        the output cascode's capacitance to the rail alone takes 4 to 14%.
@@ -85,7 +94,8 @@ First review
        1.3e8 V/s over the corners. ``make aggressor-long`` (five tau_F,
        run on the extracted netlists of commit 1699e61, record in
        doc/aggressor_long.txt) gives 0.27 to 0.68%, the same as three tau_F,
-       so the rectified shift has settled.
+       so the rectified shift has settled. Fourth release: 0.18 to 0.49%,
+       and 0.18 to 0.49% over seven tau_F of the new filter (DR28).
    * - DR7
      - Five tau_F of a 2 us filter at 10 ps steps is 10 to 30 CPU-minutes a
        corner.
@@ -98,7 +108,7 @@ First review
        time. ``signoff sim signoff/varsub.toml aggressor`` on the tree of
        the commit that set the 100 ps step took 386 to 407 s a corner,
        five in parallel, under 10 CPU-minutes each, with KLU and gear
-       integration (see the design notes).
+       integration (see the design notes). Fourth release: see DR28.
    * - DR8
      - A settling time taken against the record's own end passes an output
        stuck at zero.
@@ -223,7 +233,9 @@ Review of the first release
      - The line_regulation row is met at every corner, 0.02 to 1.15 %/V.
        The line bench prints core A at 1.00 to 1.47 %/V and core B at 2.50
        to 2.82 %/V, so the plan's 1 %/V for each core is not reached; the
-       design notes give what is left (m2's drain).
+       design notes give what is left (m2's drain). Fourth release: the
+       row reads 0.12 to 1.45 %/V, and core B moves 4.38 to 5.30 %/V with
+       its short m2 (DR27), still listed in signoff/pending.
    * - DR17
      - Supply rejection at 1 MHz was 4.2 dB at ss_cold: the followers'
        bodies on vss let the mirror gates lag vdd by 0.36 and 0.11 V for
@@ -236,6 +248,8 @@ Review of the first release
        signoff/varsub.toml psrr`` at each corner before the cells were
        drawn). The psrr bench prints 1 kHz to 100 MHz: 37.6 to 59.6 dB at
        1 kHz, 18.5 to 23.3 dB at 100 MHz. Listed in signoff/pending.
+       Fourth release: met at 35.9 to 41.8 dB (DR26), and taken off
+       signoff/pending.
    * - DR18
      - half_m_copy patched only varsub_subtract's netlist, which signoff no
        longer simulates once the cell is drawn.
@@ -297,7 +311,8 @@ Review of the first release
        commit 089eb14, under the 10-minute budget. On a slower machine the
        same 20 ps step took about 16 minutes at tt alone; with the step at
        most 100 ps the five corners took 386 to 407 s (see DR7), and 484 to
-       503 s in the CI run on commit e7014b6.
+       503 s in the CI run on commit e7014b6. Fourth release: the second
+       filter section went in with the faster bench of DR28.
    * - DR25
      - At ss_cold the start-up released, the output rose to about 8 uA and
        fell back to zero before it settled.
@@ -308,3 +323,92 @@ Review of the first release
        0.2 us after the ramp and settles at 0.64 V, nb rises without a
        dip, and the output rises once and settles 4.81 us after the ramp.
        The startup_fast row is met at every corner, at most 4.81 us.
+
+
+Review of the plan for the fourth to sixth releases
+---------------------------------------------------
+
+DR29 to DR31 belong to the fifth and sixth releases and are listed with the
+fix that the plan takes; they have no covering run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR26
+     - A capacitor from da and db straight to vdd makes the rejection
+       worse (19.4 to 17.5 dB at ss_cold, loop overshoot up to 15%), and
+       matching core B's high-frequency ripple to core A's cannot hold
+       across the corners.
+     - Serious
+     - Both levers were dropped. psrr_paths, run before any change, put the
+       ripple at x (57 to 87% of Iref per volt at 1 MHz) and the single
+       output pole at 13 to 14 dB. The levers taken act outside the core
+       loops: each copy's gates behind 92 kohm and their own gate
+       capacitance, a second 123 kohm and 2.5 pF section in the output gate
+       filter, and na filtered by 246 kohm and 2.5 pF into the output's
+       cascode bias units, which had carried na's ripple into the cascode
+       node.
+     - psrr_paths at every corner before (commit 9359aed) and after
+       (commit 9ca2f52), with each lab attempt, in the design notes
+       ("Supply rejection"). The supply_rejection row is met at every
+       corner, 35.9 to 41.8 dB at 1 MHz (worst ss_cold_highvdd). Between
+       100 kHz and 100 MHz the rejection is 22 to 26 dB except near 1 MHz,
+       where the gate path cancels part of the direct path at the output;
+       the datasheet says so beside its curve.
+   * - DR27
+     - Cancelling both the slope and the curvature leaves a pure cubic,
+       56 to 66 ppm/C.
+     - Serious
+     - Core B's m2 became a 1.5/0.25 um device and core A's m2 units run
+       at L = 2 um, which takes the quadratic term from -1.08 to -1.23% to
+       -0.22 to -0.32% of Iref. The rest of the bend is the N copy's own, so
+       the linear term was set near minus the cubic term. The cores block
+       bench prints each core's fitted slope and curvature and
+       N*I1'' - M*I2'', and temp_sweep prints the linear, quadratic and
+       cubic terms.
+     - The project rows tc_all_corners (50 ppm/C) and tc_typical_matched
+       (25 ppm/C at tt) are met: 23.5 to 49.1 ppm/C over the corners
+       (worst ss_cold_highvdd), 24.3 ppm/C at tt. Iref over temperature
+       spans 7.92 to 11.96 uA. The costs (sigma 3.38% at tt, core B's
+       supply slope) are in the design notes ("Curvature").
+   * - DR28
+     - A second output pole would run the aggressor past its CPU budget,
+       and three tau of the slower pole reads the rectified shift at about
+       80% of its final value.
+     - Serious
+     - The bank is one buf_16 instance with m=10, with two calls of the
+       kit's transistors that carry the multiplier into the cell, and runs
+       for 4.7 tau_f with tau_f = 2.0 us, the slowest corner's tau_F
+       (9.4 us). ``make aggressor-long`` runs it for seven (14 us).
+     - The aggressor rows are met: deviation 0.18 to 0.49%, ripple
+       99.85 mV at tt. Each corner's ngspice analysis took 185 to 198 s in
+       the CI run, five corners beside the other benches, and the whole CI
+       took 463 s. Each corner's deck from that run, run again by hand
+       under /usr/bin/time with the five corners side by side, used 177 to
+       184 CPU-seconds (user and system) and read the same deviation. ``make aggressor-long`` on commit c7d487c reads the same
+       deviations within 0.1% of themselves, so the shift has settled.
+   * - DR29
+     - No row judges the wiring between the drawn blocks.
+     - Serious
+     - Planned for the fifth release: the main configuration lists the top
+       cell with its layout, so every row runs on the whole extraction.
+     - Planned: the psrr and aggressor rows on the whole extraction, and
+       the extraction shift printed for the top.
+   * - DR30
+     - A 20 uA setting changes the filter of the 10 uA setting.
+     - Minor
+     - Planned for the sixth release: 10 uA is the top setting, and the
+       copy is split into finer units with the same total gate area.
+     - Planned: the output block's tau_F at each code.
+   * - DR31
+     - The example settings need a decoder, which is logic.
+     - Minor
+     - Planned for the sixth release: three pins, each switching one
+       binary-weighted group of copy units through its own inverter.
+     - Planned: the range rows at every code.
