@@ -520,7 +520,7 @@ Ripple   Quantity (per volt)   tt          ss_cold     ff_hot      ff_hot_lowvdd
 The psrr bench on the same tree reads 43.0, 37.9, 41.5, 40.7 and 36.4 dB at
 1 MHz (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_highvdd), against the
 specification's 30 dB. After the curvature match of the cores (see
-"Curvature"), the CI run of commit 82cb5e1 reads 41.8, 37.2, 40.4, 40.7 and
+"Curvature"), the CI run of commit 82cb5e1 reads 41.8, 37.2, 40.4, 40.3 and
 35.9 dB.
 
 Note that 1 MHz now sits in a notch. Between 100 kHz and 100 MHz the
