@@ -124,7 +124,8 @@ let ix = i(vmeter_x)
 wrdata subtract_n_supply.dat i1 i2 ix
 
 * disable the whole block, x still held
-* The M copy has no switch of its own. Its gates and its cascode's are on pb, so it
+* The M copy has no switch of its own. Its gates (behind their filter) and its cascode's
+* are on pb, so it
 * is off only with pb at vdd, and its leakage into x cannot be read apart from the
 * rest of the block. The block's supply current with na at 0, pa and pb at vdd and
 * en_b high bounds it, because the only other path from that pin is the cascode

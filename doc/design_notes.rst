@@ -967,3 +967,27 @@ Curvature match on the cores' fits alone
   difference. The match is now set on the whole circuit's temperature sweep,
   with the cores carrying a residual of about +0.35%, and core A was
   flattened so that N's bend weighs less.
+
+Filter strips failed DRC on their first drawing
+  The first layout of varsub_subtract with the gate filter strips failed two
+  rules in ``signoff run signoff/varsub_subtract.toml`` (LVS matched). The
+  via2 at the end of each chain's met2 lane had only 0.05 um of met2 past it
+  (via2.5 and Magic's via2.4a ask for 0.085 um on two opposite sides), because
+  the lane was drawn as a bare track. The strips also moved the NMOS rows 30 um
+  above the ring's bottom side, so the N copy's diffusion sat more than 15 um
+  from any p-tap (LU.2). The lane ends now get via pads, and a p-tap strip
+  crosses the ring between the lanes and the NMOS rows. The same run then
+  passed with zero errors.
+
+Planted fault no longer applied
+  With the M copy's gates moved to pb_f, the half_m_copy patch no longer
+  applied to varsub_subtract's netlist, so the fault could not run. The patch
+  was made again from the new netlist and layout script, and ``signoff run
+  signoff/varsub.toml --only faults`` caught it (2 of 2 faults).
+
+Lab probe with a 1 Gohm gate resistor
+  To freeze na into the output's cascode bias units, a lab run put 1 Gohm in
+  series with their gates. The gate leakage through that resistor moved the
+  units' DC operating point, so the run read 37 mV of cascode ripple even at
+  1 kHz and was discarded. The runs kept in "Supply rejection" filter with a
+  capacitor to vss instead (1 nF, then 2.5 pF with 200 to 400 kohm).
