@@ -6,9 +6,9 @@
 .include varsub_output.spice
 
 .subckt varsub VDD VSS EN IOUT
-xcores VDD VSS EN en_b kick_a kick_b pa na pb nb varsub_cores
+xcores VDD VSS EN en_b kick_a kick_b pa na pb nb pcb varsub_cores
 xstartup VDD VSS EN en_b na nb kick_a kick_b varsub_startup
-xsubtract VDD VSS en_b pa na pb x varsub_subtract
+xsubtract VDD VSS en_b pa na pb x pcb varsub_subtract
 xoutput VDD VSS EN en_b na x IOUT varsub_output
 
 * wire loads between blocks
