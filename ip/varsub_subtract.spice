@@ -21,10 +21,10 @@ xn_15 ns na_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xn_16 ns na_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * N copy cascode
-xnc_1 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 40 at 20 uA, low V_GS leaves room at node x
-xnc_2 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc_3 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc_4 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc_1 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L = 3 holds ns within 1 mV over the supply range and keeps 30 mV of x's headroom at ss_cold and 1.57 V
+xnc_2 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc_3 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc_4 x vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * M copy of core B, M = 2
 xm_1 ps pb_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 16 units of core B's PMOS for 2 x I2; separate instances for matching
@@ -75,8 +75,10 @@ xr_m3 filter_m2 filter_m3 vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xr_m4 filter_m3 pb_f vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 * NMOS cascode bias
-xbn_p1 vcn pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one core A unit of two instances, 1.25 uA
-xbn_p2 vcn pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbn_p1 qbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one core B unit of two instances, 1.25 uA
+xbn_p2 qbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbn_c1 vcn pcb qbn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ core B cascode units, so the bias current and vcn stay put as the supply moves
+xbn_c2 vcn pcb qbn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbn_d vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, one cascode V_GS plus about 0.2 V
 xbn_off vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds the cascode gate at vss while disabled
 
