@@ -1,4 +1,4 @@
-* Varsub supply ripple paths
+* Varsub supply paths
 
 .include ip/varsub.spice
 .param vload=1.0
@@ -25,8 +25,47 @@ cw_pb pb vdd 40f
 cw_x sub_x 0 40f
 cw_en_b en_b 0 20f
 
+* Meter a branch by a replica of its unit
+* The replica's gate and drain follow the branch's own through ideal buffers, so it
+* loads no net in either analysis. units is the number of units in the branch.
+.subckt nunit_meter gate drain units=1
+egate unit_gate 0 gate 0 1
+ehold held 0 drain 0 1
+vmeter held unit_drain 0
+xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={units}
+.save i(vmeter)
+.ends nunit_meter
+
+.subckt punit_meter gate drain supply units=1
+egate unit_gate 0 gate 0 1
+ehold held 0 drain 0 1
+vmeter unit_drain held 0
+xunit unit_drain unit_gate supply supply sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={units}
+.save i(vmeter)
+.ends punit_meter
+
+* Paths of the supply sweep, one a line
+* The post script prints slope_NAME_pct_per_v and current_NAME_ua for each xpath_NAME
+* here and each path_NAME vector of the sweep, so a new branch needs only its line.
+xpath_na na na nunit_meter units=4 $ core A's m1, whose current the N copy mirrors
+xpath_nb nb nb nunit_meter units=4 $ core B's m1, in series with p1, which the M copy mirrors
+xpath_m2_a pa xcores.q2a vdd punit_meter units=4 $ core A's p2, the branch through m2 and R_A
+xpath_m2_b pb xcores.q2b vdd punit_meter units=4
+xpath_sink_a na pa nunit_meter units=4 $ level-shift follower sinks
+xpath_sink_b nb pb nunit_meter units=4
+xpath_subtract_bias pa xsubtract.vcn vdd punit_meter $ the N copy cascode's bias, on the subtraction's pins
+xpath_output_bias xoutput.na_b xoutput.cascode nunit_meter units=2 $ the output cascodes' bias
+
+* Save only what the analyses read
+* The meters save their own currents, and ngspice then keeps nothing that is not
+* named, so a new probe needs its node here.
+.save i(vload) i(vx) i(vsub_vss) i(vsub_vdd)
+.save v(vdd) v(x) v(pa) v(pb) v(na) v(nb) v(xoutput.vdd_f) v(xoutput.out_gate) v(xoutput.cascode)
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let iref = i(vload)
 let ix_dc = i(vx)
@@ -38,6 +77,16 @@ let m_ua = im_dc * 1e6
 echo "iref_ua = $&iref_ua"
 echo "n_pin_ua = $&n_ua"
 echo "m_pin_ua = $&m_ua"
+
+* sweep the supply for the slope of each path
+* The copies share the subtraction's pins with its cascode bias, so the bias replica's
+* current is taken off each pin.
+dc vsup 1.62 1.98 0.005
+let path_n_copy = i(vsub_vss) - i(v.xpath_subtract_bias.vmeter)
+let path_m_copy = i(vsub_vdd) - i(v.xpath_subtract_bias.vmeter)
+let path_x = i(vx)
+let path_output = i(vload)
+wrdata psrr_paths_dc.dat all
 
 * ripple for 1 V on the supply
 ac dec 10 1e3 1e7

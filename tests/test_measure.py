@@ -564,3 +564,95 @@ def test_headroom_fails_when_a_margin_starts_negative(tmp_path):
     result = run_cli("headroom", "headroom.dat", "--names", "a", folder=tmp_path)
     assert result.returncode == 2
     assert "already at the top" in result.stderr
+
+
+# Supply paths
+
+def paths_record(path, vdd, columns):
+    """A psrr_paths sweep as ngspice writes it with "wrdata all": the scale twice, nodes and pin meters too."""
+    names = ["v-sweep", "na", *columns, "v-sweep", "vx#branch"]
+    values = [vdd, np.full_like(vdd, 0.58), *columns.values(), vdd, np.full_like(vdd, 9.6 * UA)]
+    return write_record(path, names, *values)
+
+
+def linear(vdd, current, slope_pct):
+    return current * (1 + slope_pct / 100 * (vdd - 1.8))
+
+
+def test_fit_slope_known_answer():
+    vdd = np.linspace(1.62, 1.98, 73)
+    assert measure.fit_slope(vdd, linear(vdd, 5 * UA, 1.5)) == pytest.approx(0.015, rel=1e-9)
+    assert measure.fit_slope(vdd, linear(vdd, 9.6 * UA, -1.04)) == pytest.approx(-0.0104, rel=1e-9)
+
+
+def test_fit_slope_keeps_the_sign_that_the_box_method_drops():
+    vdd = np.linspace(1.62, 1.98, 73)
+    falling = linear(vdd, 10 * UA, -1.0)
+    assert measure.fit_slope(vdd, falling) == pytest.approx(-0.01, rel=1e-9)
+    assert measure.box_slope(vdd, falling) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_fit_slope_of_a_bent_current_is_its_best_line():
+    vdd = np.linspace(1.62, 1.98, 73)
+    current = 5 * UA * (1 + 0.02 * (vdd - 1.8) + 0.5 * (vdd - 1.8) ** 2)
+    slope = measure.fit_slope(vdd, current)
+    line = np.polyval(np.polyfit(vdd, current, 1), vdd)
+    assert slope == pytest.approx((line[-1] - line[0]) / (0.36 * current.mean()), rel=1e-9)
+    print(f"bent current: fit {slope * 100:.4f} %/V, box {measure.box_slope(vdd, current) * 100:.4f} %/V")
+
+
+def test_paths_cli_prints_every_path_column(tmp_path, capsys, monkeypatch):
+    vdd = np.linspace(1.62, 1.98, 73)
+    columns = {
+        "path_n_copy": linear(vdd, 19.3 * UA, 1.58),
+        "path_output": linear(vdd, 9.56 * UA, -1.02),
+        "v.xpath_na.vmeter#branch": linear(vdd, 4.95 * UA, 1.49),
+        "v.xpath_subtract_bias.vmeter#branch": linear(vdd, 1.26 * UA, 1.98),
+    }
+    paths_record(tmp_path / "psrr_paths_dc.dat", vdd, columns)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "paths", "psrr_paths_dc.dat")
+    assert status == 0, err
+    figures = figures_of(out)
+    expected = {"n_copy": (1.58, 19.3), "output": (-1.02, 9.56), "na": (1.49, 4.95), "subtract_bias": (1.98, 1.26)}
+    assert set(figures) == ({f"slope_{name}_pct_per_v" for name in expected}
+                            | {f"current_{name}_ua" for name in expected})
+    for name, (slope, current) in expected.items():
+        assert figures[f"slope_{name}_pct_per_v"] == pytest.approx(slope, rel=1e-6)
+        assert figures[f"current_{name}_ua"] == pytest.approx(current, rel=1e-6)
+    assert "4 paths: n_copy, output, na, subtract_bias; left out na, vx#branch" in out
+
+
+def test_paths_new_replica_needs_no_other_change(tmp_path, capsys, monkeypatch):
+    vdd = np.linspace(1.62, 1.98, 73)
+    columns = {"path_output": linear(vdd, 9.56 * UA, -1.02),
+               "v.xpath_cascode_bias_a.vmeter#branch": linear(vdd, 0.5 * UA, 0.4)}
+    paths_record(tmp_path / "psrr_paths_dc.dat", vdd, columns)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "paths", "psrr_paths_dc.dat")
+    assert status == 0, err
+    assert figures_of(out)["slope_cascode_bias_a_pct_per_v"] == pytest.approx(0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("signs, message", [
+    ({"v.xpath_na.vmeter#branch": -1}, "path na: current -"),
+    ({"na_meter": 1}, "no path columns"),
+    ({"path_na": 1, "v.xpath_na.vmeter#branch": 1}, "path na has two columns"),
+], ids=["reversed_meter", "no_path", "named_twice"])
+def test_paths_cli_fails_on_a_bad_record(tmp_path, capsys, monkeypatch, signs, message):
+    vdd = np.linspace(1.62, 1.98, 37)
+    columns = {name: sign * linear(vdd, 5 * UA, 1.0) for name, sign in signs.items()}
+    paths_record(tmp_path / "psrr_paths_dc.dat", vdd, columns)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "paths", "psrr_paths_dc.dat")
+    assert status == 2
+    assert "psrr_paths_dc.dat" in err and message in err
+    assert " = " not in out
+    print(f"{message}: {err.strip()}")
+
+
+def test_paths_cli_fails_on_a_dead_point(tmp_path, capsys, monkeypatch):
+    vdd = np.linspace(1.62, 1.98, 37)
+    output = linear(vdd, 9.6 * UA, -1.0)
+    output[:3] = 0.0
+    paths_record(tmp_path / "psrr_paths_dc.dat", vdd, {"path_output": output})
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "paths", "psrr_paths_dc.dat")
+    assert status == 2
+    assert "path output: current 0 A at 1.62 of the sweep is not positive" in err

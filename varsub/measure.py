@@ -4,6 +4,7 @@ import argparse
 import contextlib
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np
 MIN_POINTS = 3
 NO_STEP_V = 1e-9
 SWEEP_END_V = 1e-6
+PATH_COLUMN = re.compile(r"path_(\w+)|v\.xpath_(\w+)\.vmeter#branch")
 
 
 class MeasureError(Exception):
@@ -115,6 +117,14 @@ def read_table(name, labels, rule):
     return tuple(table.T)
 
 
+def read_columns(name, rule):
+    """Names and columns of a wrdata record, whatever columns it holds, scale first."""
+    number, header = read_lines(resolve(name))[0]
+    if is_numbers(header):
+        raise MeasureError(f"line {number} is data, not a header of vector names (set wr_vecnames)")
+    return header, read_table(name, header, rule)
+
+
 def read_reference(text):
     """Reference current in amperes, given as a number or as a single-value file."""
     if is_numbers([text]):
@@ -187,6 +197,48 @@ def core_line_figures(vdd, i1, i2, ncopy_gap, mcopy_gap):
             figures[f"slope_{label}_pct_per_v"] = box_slope(vdd, current) * 100
     figures["drift_n_mv"] = (ncopy_gap.max() - ncopy_gap.min()) * 1e3
     figures["drift_m_mv"] = (mcopy_gap.max() - mcopy_gap.min()) * 1e3
+    return figures
+
+
+def fit_slope(scale, current):
+    """Least-squares slope of current against scale, relative to the mean current. On a
+    sweep that is even about its middle, the mean is the fitted line's value there."""
+    if not current.min() > 0:
+        index = int(np.argmin(current))
+        raise MeasureError(f"current {current[index]:g} A at {scale[index]:g} of the sweep is not positive")
+    if not np.ptp(scale) > 0:
+        raise MeasureError("sweep has no span")
+    slope, _ = np.polyfit(scale, current, 1)
+    return slope / current.mean()
+
+
+def supply_paths(header, columns):
+    """Path currents by name: path_NAME vectors and the meters of xpath_NAME replicas."""
+    paths, others = {}, []
+    for label, column in zip(header[1:], columns[1:]):
+        match = PATH_COLUMN.fullmatch(label)
+        if not match:
+            if label != header[0]:
+                others.append(label)
+            continue
+        name = match.group(1) or match.group(2)
+        if name in paths:
+            raise MeasureError(f"path {name} has two columns")
+        paths[name] = column
+    if not paths:
+        raise MeasureError("no path columns (path_NAME or v.xpath_NAME.vmeter#branch)")
+    print(f"{len(paths)} paths: {', '.join(paths)}; left out {', '.join(others) or 'nothing'}")
+    return paths
+
+
+def path_figures(vdd, paths):
+    """Supply slope of each path, straight-line fit, and its mean current."""
+    figures = {}
+    for name, current in paths.items():
+        with naming(f"path {name}"):
+            figures[f"slope_{name}_pct_per_v"] = fit_slope(vdd, current) * 100
+    for name, current in paths.items():
+        figures[f"current_{name}_ua"] = current.mean() * 1e6
     return figures
 
 
@@ -368,6 +420,12 @@ def run_line(args):
         report({**line_figures(vdd, iout), **core_line_figures(vdd, i1, i2, ncopy_gap, mcopy_gap)})
 
 
+def run_paths(args):
+    with naming(resolve(args.file)):
+        header, columns = read_columns(args.file, "rising")
+        report(path_figures(columns[0], supply_paths(header, columns)))
+
+
 def run_settle(args):
     reference = read_reference(args.reference)
     with naming(resolve(args.file)):
@@ -479,6 +537,11 @@ def build_parser():
     line = commands.add_parser("line", help="line regulation, core slopes and copy drifts (columns vdd, iout, i1, i2, ncopy_gap, mcopy_gap)")
     line.add_argument("file")
     line.set_defaults(run=run_line)
+
+    paths = commands.add_parser("paths", help="supply slope of each path, straight-line fit (columns vdd, then "
+                                              "path_NAME or v.xpath_NAME.vmeter#branch among others)")
+    paths.add_argument("file")
+    paths.set_defaults(run=run_paths)
 
     settle = commands.add_parser("settle", help="settling after t0 (columns time, iout)")
     settle.add_argument("file")
