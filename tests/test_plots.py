@@ -180,6 +180,66 @@ def test_cli_exits_2_on_missing_record(tmp_path):
     assert str(tmp_path / "tt" / "aggressor.dat") in result.stderr
 
 
+# Supply plot
+
+def test_supply_changes_known_answer():
+    vdd = np.linspace(1.62, 1.98, 73)
+    n_i1 = 20 * UA * (1 + 0.01 * (vdd - 1.8))
+    m_i2 = 10 * UA * (1 + 0.02 * (vdd - 1.8))
+    changes = plots.supply_changes(vdd, n_i1, m_i2, n_i1 - m_i2)
+    assert list(changes) == ["N*I1", "M*I2", "Iref"]
+    assert changes["N*I1"][[0, 36, -1]] == pytest.approx([-0.18, 0.0, 0.18], abs=1e-9)
+    assert changes["M*I2"][[0, 36, -1]] == pytest.approx([-0.36, 0.0, 0.36], abs=1e-9)
+
+    # Core A at half core B's relative slope cancels in Iref
+    assert np.abs(changes["Iref"]).max() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_changes_interpolate_between_points():
+    vdd = np.array([1.62, 1.75, 1.85, 1.98])
+    iref = 10 * UA * (1 + 0.01 * (vdd - 1.8))
+    changes = plots.supply_changes(vdd, 2 * iref, iref, iref)
+    assert changes["Iref"] == pytest.approx(np.array([-0.18, -0.05, 0.05, 0.18]), abs=1e-9)
+
+
+@pytest.mark.parametrize("low, iref_ua, message", [
+    (1.85, 10.0, "supply 1.8 V is outside the sweep"),
+    (1.62, 0.0, "Iref is 0 A at 1.8 V, not positive"),
+], ids=["sweep_misses_1.8_V", "dead_output"])
+def test_supply_plot_fails_naming_the_record(tmp_path, capsys, low, iref_ua, message):
+    folder = bench_folder(tmp_path, "plots")
+    vdd = np.linspace(low, 1.98, 37)
+    n_i1 = np.full_like(vdd, 20 * UA)
+    iref = np.full_like(vdd, iref_ua * UA)
+    write_record(folder / "plots_supply.dat", ["v-sweep", "n_i1", "m_i2", "iref"], vdd, n_i1, n_i1 - iref, iref)
+    status, out, err = draw(capsys, "--out", tmp_path / "doc", "--plots", f"tt={folder}")
+    assert status == 2
+    assert str(folder / "plots_supply.dat") in err and message in err
+    assert not (tmp_path / "doc" / "currents_vs_supply.png").exists()
+    print(f"{message}: {err.strip()}")
+
+
+def test_supply_plot_is_in_percent(tmp_path, capsys, monkeypatch):
+    drawn = {}
+
+    def keep(figure, out, run, sources):
+        axis = figure.axes[0]
+        drawn[out.name] = (axis.get_ylabel(), {line.get_label(): line.get_ydata() for line in axis.get_lines()})
+        plots.plt.close(figure)
+
+    monkeypatch.setattr(plots, "save", keep)
+    status, _, err = draw(capsys, "--out", tmp_path / "doc", "--plots", f"tt={bench_folder(tmp_path, 'plots')}")
+    assert status == 0, err
+    ylabel, lines = drawn["currents_vs_supply.png"]
+    assert ylabel == "change from 1.8 V (%)"
+    assert sorted(lines) == ["Iref", "M*I2", "N*I1"]
+
+    # Compare with the synthetic record's own slopes, 0.1 and 0.05 uA/V
+    assert lines["N*I1"][-1] == pytest.approx(0.1 * 0.18 / (18.5 + 0.1 * 0.18) * 100, rel=1e-6)
+    assert lines["M*I2"][0] == pytest.approx(-0.05 * 0.18 / (8.9 + 0.05 * 0.18) * 100, rel=1e-6)
+    assert drawn["currents_vs_temperature.png"][0] == "current (uA)"
+
+
 # Helpers
 
 def test_decimate_keeps_every_spike():

@@ -10,12 +10,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from varsub.measure import MeasureError, naming, read_table  # noqa: E402
+from varsub.measure import MeasureError, naming, read_table, sweep_current  # noqa: E402
 
 SIZE_IN = (5.0, 3.4)
 DPI = 90
 BUCKETS = 2000
 BACKDRIVE_CLIP = 0.5
+NOMINAL_SUPPLY_V = 1.8
 
 
 # Records
@@ -76,6 +77,34 @@ def draw_currents(data, xlabel, title, out, run, source):
     save(figure, out, run, [source])
 
 
+def supply_changes(vdd, n_i1, m_i2, iref):
+    """Each current's change from its own value at the nominal supply, in percent."""
+    changes = {}
+    for label, current in (("N*I1", n_i1), ("M*I2", m_i2), ("Iref", iref)):
+        nominal = sweep_current(vdd, current, NOMINAL_SUPPLY_V)
+        if not nominal > 0:
+            raise MeasureError(f"{label} is {nominal:g} A at {NOMINAL_SUPPLY_V:g} V, not positive")
+        changes[label] = (current / nominal - 1) * 100
+    return changes
+
+
+def draw_supply_changes(data, title, out, run, source):
+    vdd, *currents = data
+    with naming(source):
+        changes = supply_changes(vdd, *currents)
+
+    # Draw each current against its own value at 1.8 V, because the supply moves
+    # them by tenths of a percent, which a plot in uA cannot show
+    figure, (axis,) = new_figure()
+    for label, change in changes.items():
+        axis.plot(vdd, change, label=label, linewidth=2.0 if label == "Iref" else None)
+    axis.set_xlabel("supply (V)")
+    axis.set_title(title, fontsize=10)
+    style(axis, f"change from {NOMINAL_SUPPLY_V:g} V (%)")
+    axis.legend(fontsize=8)
+    save(figure, out, run, [source])
+
+
 def plot_currents(source, out, run):
     corner, folder = source
     temp_path, supply_path = folder / "plots_temp.dat", folder / "plots_supply.dat"
@@ -83,8 +112,8 @@ def plot_currents(source, out, run):
     supply = read_record(supply_path, ["vdd", "n_i1", "m_i2", "iref"], "rising")
     draw_currents(temp, "temperature (C)", f"Currents against temperature, {corner}",
                   out / "currents_vs_temperature.png", run, temp_path)
-    draw_currents(supply, "supply (V)", f"Currents against supply, {corner}",
-                  out / "currents_vs_supply.png", run, supply_path)
+    draw_supply_changes(supply, f"Currents against supply, relative to {NOMINAL_SUPPLY_V:g} V, {corner}",
+                        out / "currents_vs_supply.png", run, supply_path)
 
 
 def plot_rejection(sources, out, run):
