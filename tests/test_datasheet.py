@@ -124,27 +124,51 @@ def test_table_known_answer(tmp_path):
     assert text.startswith("Title\n\n") and text.endswith("\n\nAfter\n") and "old" not in text
     assert "Figures from the test run (demo SIGNOFF OPEN)" in text
     rows = {row[0]: row for row in rows_of(text)}
-    assert rows["Output current"][1:] == ["7.7", "9.59 / 9.58", "12.2", "uA", "min 7.5, max 12.5", "extraction", "met"]
+    assert rows["Output current"][1:] == ["7.7", "9.59 / 9.58", "12.2", "uA", "min 7.5, max 12.5", "extraction of core",
+                                          "met"]
     assert rows["Supply rejection at 1 MHz"][1:4] == ["15.4", "16.2", "16.8"]
     assert rows["Supply rejection at 1 MHz"][5] == "min 30 (stretch)"
     assert rows["Supply rejection at 1 MHz"][7] == "missed (stretch)"
     assert rows["Output current of the model"][6] == "model"
-    assert rows["Model against the transistors"][6] == "model against extraction"
+    assert rows["Model against the transistors"][6] == "model against extraction of core"
 
 
-@pytest.mark.parametrize("label, drawn, source", [
-    ("schematic", True, "extraction"),
-    ("schematic", False, "schematic"),
-    ("layout", False, "extraction"),
-], ids=["partly_drawn", "nothing_drawn", "drawn_cell_alone"])
-def test_source_follows_the_configuration(tmp_path, label, drawn, source):
+DRAWN_BY_LIBRARY = CONFIG.replace('cells = ["core", "output"]\n', 'cells = ["core", "output"]\nlayout = "build/gds/{cell}.gds"\n')
+
+
+@pytest.mark.parametrize("label, config_text, source", [
+    ("schematic", CONFIG, "extraction of core"),
+    ("schematic", CONFIG.replace('layout = "build/gds/core.gds"\n', ""), "schematic"),
+    ("layout", DRAWN_BY_LIBRARY, "extraction of core, output"),
+    ("schematic", DRAWN_BY_LIBRARY.replace('layout = "build/gds/core.gds"\n', 'layout = ""\n'),
+     "extraction of output"),
+    ("schematic", CONFIG + '\n[[cell]]\nname = "output"\nlayout = "build/gds/output.gds"\n',
+     "extraction of core, output"),
+    ("schematic", CONFIG + '\n[[cell]]\nname = "startup"\nlayout = "build/gds/startup.gds"\n',
+     "extraction of core, startup"),
+], ids=["partly_drawn", "nothing_drawn", "drawn_by_library", "cell_takes_the_library_layout_away",
+        "second_cell_drawn", "cell_added_by_its_own_entry"])
+def test_source_names_the_drawn_cells(tmp_path, label, config_text, source):
     values = VALUES.replace(",schematic\n", f",{label}\n")
-    config_text = CONFIG if drawn else CONFIG.replace('layout = "build/gds/core.gds"\n', "")
     status, sheet = write(tmp_path, values=values, config_text=config_text)
     assert status == 0
     rows = {row[0]: row for row in rows_of(sheet.read_text())}
     assert rows["Output current"][6] == source
     assert rows["Model against the transistors"][6] == f"model against {source}"
+    print(f"rows on the {label}: Source {source!r}")
+
+
+def test_layout_row_of_a_configuration_that_draws_nothing_fails(tmp_path, capsys):
+    values = VALUES.replace(",schematic\n", ",layout\n")
+    status, sheet = write(tmp_path, values=values, config_text=CONFIG.replace('layout = "build/gds/core.gds"\n', ""))
+    assert status == 1
+    assert "row iref ran on a layout, but its configuration draws no cell" in capsys.readouterr().err
+
+
+def test_cell_without_a_name_fails(tmp_path, capsys):
+    status, _ = write(tmp_path, config_text=CONFIG + '\n[[cell]]\nlayout = "build/gds/x.gds"\n')
+    assert status == 1
+    assert "a [[cell]] has no name" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("first, last", [("5.0", "15.0"), ("15.0", "5.0")])

@@ -40,10 +40,26 @@ def read_toml(path):
         raise DatasheetError(f"{path}: not TOML ({error})") from None
 
 
-def draws_cells(config):
-    """Whether a configuration simulates any cell from its layout, by its layout keys."""
+def drawn_cells(config):
+    """Cells that a configuration simulates from their layouts, in its order, by the layout keys of
+    its [library] and [[cell]] entries and of the file that it includes. A [[cell]] that [library]
+    does not list is one more cell."""
     data = read_toml(config)
-    return bool(data.get("library", {}).get("layout")) or any(cell.get("layout") for cell in data.get("cell", []))
+    library = data.get("library", {})
+    if "include" in data:
+        library = {**read_toml(config.parent.parent / data["include"]).get("library", {}), **library}
+    cells = library.get("cells", [])
+    if not isinstance(cells, list):
+        raise DatasheetError(f"{config}: [library] cells is not a list")
+
+    # Let each [[cell]] keep or replace the library's layout
+    layouts = {cell: library.get("layout", "") for cell in cells}
+    for entry in read_entries(config, "cell"):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise DatasheetError(f"{config}: a [[cell]] has no name")
+        layouts[name] = entry.get("layout", layouts.get(name, library.get("layout", "")))
+    return [cell for cell, layout in layouts.items() if layout]
 
 
 def read_entries(config, key):
@@ -169,8 +185,10 @@ def source_of(spec, netlists, drawn):
     """What a row simulated. signoff labels a row schematic when any of its cells is one, so
     a row of a configuration that draws some cells ran on their extracted netlists."""
     def kind(netlist):
+        if netlist == "layout" and not drawn:
+            raise DatasheetError(f"row {spec['name']} ran on a layout, but its configuration draws no cell")
         if netlist == "layout" or (netlist == "schematic" and drawn):
-            return "extraction"
+            return f"extraction of {', '.join(drawn)}"
         return netlist
     netlist = " and ".join(sorted({kind(netlist) for netlist in netlists}))
     if spec["figure"].startswith("model."):
@@ -329,7 +347,7 @@ def main(argv=None):
             config, folder = Path(config), Path(folder)
             verdict, status = read_status(folder)
             rows, values = read_rows(config), read_values(folder)
-            runs.append((rows, values, status, draws_cells(config)))
+            runs.append((rows, values, status, drawn_cells(config)))
             verdicts.append(f"{config.stem} SIGNOFF {verdict}")
             if TC_ROW in rows:
                 holders.append((config, verdict, rows, values))
