@@ -48,7 +48,7 @@ xunit unit_drain unit_gate supply supply sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9
 * The post script prints slope_NAME_pct_per_v and current_NAME_ua for each xpath_NAME
 * here and each path_NAME vector of the sweep, so a new branch needs only its line.
 xpath_na na na nunit_meter units=4 $ core A's m1, whose current the N copy mirrors
-xpath_nb nb nb nunit_meter units=4 $ core B's m1, in series with p1, which the M copy mirrors
+xpath_nb nb nb nunit_meter units=4 $ core B's m1, in series with p1
 xpath_m2_a pa xcores.q2a vdd punit_meter units=4 $ core A's p2, the branch through m2 and R_A
 xpath_m2_b pb xcores.q2b vdd punit_meter units=4
 xpath_sink_a na pa nunit_meter units=4 $ level-shift follower sinks
