@@ -9,9 +9,9 @@ vsup vdd 0 dc {vdd} ac 1
 * The subtraction's vss pin carries the N copy and its 1.25 uA cascode bias branch,
 * and its vdd pin the M copy and the same bias branch. vx carries the current that
 * the subtraction draws out of the output block's diode.
-xcores vdd 0 vdd en_b kick_a kick_b pa na pb nb varsub_cores
+xcores vdd 0 vdd en_b kick_a kick_b pa na pb nb pcb varsub_cores
 xstartup vdd 0 vdd en_b na nb kick_a kick_b varsub_startup
-xsubtract sub_vdd sub_vss en_b pa na pb sub_x varsub_subtract
+xsubtract sub_vdd sub_vss en_b pa na pb sub_x pcb varsub_subtract
 xoutput vdd 0 vdd en_b na x iout varsub_output
 vsub_vdd vdd sub_vdd 0
 vsub_vss sub_vss 0 0
@@ -49,11 +49,13 @@ xunit unit_drain unit_gate supply supply sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9
 * here and each path_NAME vector of the sweep, so a new branch needs only its line.
 xpath_na na na nunit_meter units=4 $ core A's m1, whose current the N copy mirrors
 xpath_nb nb nb nunit_meter units=4 $ core B's m1, in series with p1
-xpath_m2_a pa xcores.q2a vdd punit_meter units=4 $ core A's p2, the branch through m2 and R_A
-xpath_m2_b pb xcores.q2b vdd punit_meter units=4
-xpath_sink_a na pa nunit_meter units=4 $ level-shift follower sinks
-xpath_sink_b nb pb nunit_meter units=4
-xpath_subtract_bias pa xsubtract.vcn vdd punit_meter $ the N copy cascode's bias, on the subtraction's pins
+xpath_m2_a pa xcores.q2a vdd punit_meter units=8 $ core A's p2, the branch through m2 and R_A
+xpath_m2_b pb xcores.q2b vdd punit_meter units=8
+xpath_sink_a na xcores.pca nunit_meter units=4 $ level-shift follower sinks
+xpath_sink_b nb pcb nunit_meter units=4
+xpath_subtract_bias pb xsubtract.qbn vdd punit_meter units=2 $ the N copy cascode's bias, on the subtraction's pins
+xpath_cascode_bias_a pa xcores.ga vdd punit_meter units=2 $ the m2 cascodes' gate bias
+xpath_cascode_bias_b pb xcores.gb vdd punit_meter units=2
 xpath_output_bias xoutput.na_b xoutput.cascode nunit_meter units=2 $ the output cascodes' bias
 
 * Save only what the analyses read

@@ -4,7 +4,7 @@
 
 vsup vdd 0 {vdd}
 vmeter_vdd vdd vdd_block 0
-xsubtract vdd_block 0 en_b pa na pb x varsub_subtract
+xsubtract vdd_block 0 en_b pa na pb x pcb varsub_subtract
 
 * en_b low, raised to vdd for the disabled run
 een_b en_b 0 vdd 0 0
@@ -24,7 +24,7 @@ itest_na vdd feed_na 5u
 vmeter_na feed_na na 0
 rhold_na na 0 1t
 
-* Each PMOS gate is driven by a copy of its core's p1 branch: four units under four
+* Each PMOS gate is driven by a copy of its core's p1 branch: eight units under eight
 * cascodes, whose drain feeds a copy of the core's m5-on-m1 diode stack, as in the
 * core. The drain therefore stands still while vdd moves, as p1's does, and the M
 * copy's supply slope against p1 is the one of the whole circuit; a diode-connected
@@ -40,10 +40,18 @@ xsource_pa1 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.
 xsource_pa2 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pa3 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pa4 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa1 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa2 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa3 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pa4 ka pa qa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa5 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa6 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa7 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pa8 qa pa srca vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa1 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa2 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa3 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa4 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa5 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa6 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa7 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pa8 ka pca qa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vmeter_pa vdd srca 0
 xstack_m5a1 ka ka sa sa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xstack_m5a2 ka ka sa sa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -62,10 +70,18 @@ xsource_pb1 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.
 xsource_pb2 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pb3 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pb4 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb1 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb2 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb3 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcascode_pb4 kb pb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb5 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb6 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb7 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource_pb8 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb1 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb2 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb3 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb4 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb5 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb6 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb7 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode_pb8 kb pcb qb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vmeter_pb vdd srcb 0
 xstack_m5b1 kb kb sb sb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xstack_m5b2 kb kb sb sb sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -80,6 +96,17 @@ fset_pb pb 0 vmeter_feed_pb 1
 rhold_pb pb vdd 1g
 ifeed_pb vdd feed_pb 4u
 vmeter_feed_pb feed_pb 0 0
+fbias_vcn 0 xsubtract.vcn vmeter_feed_pb 0
+
+* cascode gates below each PMOS gate by the shift resistor's drop
+* A buffer feeds the resistor, so its current does not enter the gate loops above; the
+* drop is the core's, with the follower sink carrying the core's current.
+ebuf_pa buf_pa 0 pa 0 1
+xshift_a buf_pa pca 0 sky130_fd_pr__res_high_po w=0.35 l=29
+fsink_a pca 0 vmeter_na 1
+ebuf_pb buf_pb 0 pb 0 1
+xshift_b buf_pb pcb 0 sky130_fd_pr__res_high_po w=0.35 l=29
+fsink_b pcb 0 vmeter_feed_pb 1
 
 * output diode side
 * x is held 1.02 V below vdd, where the output block's diode holds it in the whole
@@ -109,8 +136,10 @@ wrdata subtract_both_supply.dat i1 i2 ix
 
 * repeat with the M copy off, pb at vdd
 * M is taken from the change in x current with I1 held, so every bias in the block
-* keeps its operating point whichever input feeds it.
+* keeps its operating point whichever input feeds it. The N cascode's bias units sit
+* on pb as well, so fbias_vcn takes over their current (two of core B's eight units).
 alter rhold_pb 1
+alter fbias_vcn gain=0.25
 dc temp -40 85 1
 let i1 = i(vmeter_na)
 let i2 = i(vmeter_pb)
@@ -124,12 +153,12 @@ let ix = i(vmeter_x)
 wrdata subtract_n_supply.dat i1 i2 ix
 
 * disable the whole block, x still held
-* The M copy has no switch of its own. Its gates (behind their filter) and its cascode's
-* are on pb, so it
-* is off only with pb at vdd, and its leakage into x cannot be read apart from the
+* The M copy has no switch of its own. Its gates (behind their filter) are on pb and its
+* cascodes' on pcb, so it is off only with pb at vdd, and its leakage into x cannot be read apart from the
 * rest of the block. The block's supply current with na at 0, pa and pb at vdd and
 * en_b high bounds it, because the only other path from that pin is the cascode
 * bias unit's leakage to vcn.
+alter fbias_vcn gain=0
 alter rhold_pa 1
 alter rhold_na 1
 alter een_b gain=1

@@ -558,6 +558,24 @@ def test_headroom_cli_names_each_branch(tmp_path, capsys, monkeypatch):
     assert "min_supply_c_v" not in figures
 
 
+def test_headroom_prints_margins_at_a_supply(tmp_path, capsys, monkeypatch):
+    vdd = np.linspace(1.7, 1.1, 121)
+    write_record(tmp_path / "headroom.dat", ["v-sweep", "a", "b"], vdd, vdd - 1.25, np.full(121, 0.3))
+    status, out, _ = run_main(capsys, monkeypatch, tmp_path, "headroom", "headroom.dat", "--names", "a,b", "--at", "1.57")
+    assert status == 0
+    figures = figures_of(out)
+    assert figures["margin_a_mv"] == pytest.approx(320, abs=1e-3)
+    assert figures["margin_b_mv"] == pytest.approx(300, abs=1e-3)
+
+
+def test_headroom_fails_at_a_supply_outside_the_sweep(tmp_path):
+    vdd = np.linspace(1.7, 1.1, 13)
+    write_record(tmp_path / "headroom.dat", ["v-sweep", "a"], vdd, vdd - 1.0)
+    result = run_cli("headroom", "headroom.dat", "--names", "a", "--at", "1.8", folder=tmp_path)
+    assert result.returncode == 2
+    assert "outside the sweep" in result.stderr
+
+
 def test_headroom_fails_when_a_margin_starts_negative(tmp_path):
     vdd = np.linspace(1.7, 1.1, 13)
     write_record(tmp_path / "headroom.dat", ["v-sweep", "a"], vdd, vdd - 1.8)

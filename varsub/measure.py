@@ -380,9 +380,18 @@ def min_supply(vdd, margins):
     return low + (high - low) * (0 - margins[first]) / (margins[first - 1] - margins[first])
 
 
-def headroom_figures(vdd, names, columns):
+def margin_at(vdd, margins, supply):
+    """Margin at one supply of the falling sweep, interpolated."""
+    if not vdd[-1] <= supply <= vdd[0]:
+        raise MeasureError(f"supply {supply:g} V is outside the sweep ({vdd[-1]:g} to {vdd[0]:g} V)")
+    return float(np.interp(supply, vdd[::-1], margins[::-1]))
+
+
+def headroom_figures(vdd, names, columns, at=None):
     figures = {}
     for name, margins in zip(names, columns):
+        if at is not None:
+            figures[f"margin_{name}_mv"] = margin_at(vdd, margins, at) * 1e3
         supply = min_supply(vdd, margins)
         if supply is None:
             print(f"{name}: margin stays positive down to {vdd[-1]:g} V, the end of the sweep")
@@ -499,7 +508,7 @@ def run_headroom(args):
     names = args.names.split(",")
     with naming(resolve(args.file)):
         table = read_table(args.file, ["vdd"] + names, "falling")
-        report(headroom_figures(table[0], names, table[1:]))
+        report(headroom_figures(table[0], names, table[1:], args.at))
 
 
 def number(text):
@@ -579,6 +588,7 @@ def build_parser():
     headroom = commands.add_parser("headroom", help="lowest supply of each margin (columns vdd, margins)")
     headroom.add_argument("file")
     headroom.add_argument("--names", required=True, help="comma-separated names of the margin columns")
+    headroom.add_argument("--at", type=number, help="also print each margin at this supply, in mV")
     headroom.set_defaults(run=run_headroom)
 
     return parser
