@@ -92,6 +92,22 @@ def read_subcircuit(path, cell):
     return elements
 
 
+def subcircuit_ports(path, cell):
+    """Ports of one subcircuit, in the order of its .subckt line."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no subcircuit {cell} in {path}")
+
+
 @dataclasses.dataclass
 class Device:
     name: str

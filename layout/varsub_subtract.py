@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "varsub_subtract"
 SCHEMATIC = ROOT / "ip" / f"{CELL}.spice"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
-PORTS = ["vdd", "vss", "en_b", "pa", "na", "pb", "x"]
+PORTS = units.subcircuit_ports(SCHEMATIC, CELL)
 PROBED = ["ns", "ps"]
 RAILS = {"nfet": "vss", "pfet": "vdd"}
 
@@ -42,9 +42,10 @@ NMOS_ROWS = [
     Row("n_cascode", "nfet", [*names("xnc", 1, 4), "xbn_d", "xbn_off"], ("vss", "vcn", "ns", "x")),
 ]
 PMOS_ROWS = [
-    Row("p_cascode", "pfet", ["dummy", *names("xmc", 1, 8), "dummy"], ("vdd", "ps", "x")),
-    Row("m_copy", "pfet", ["dummy", *names("xm", 1, 4), "xbn_p", *names("xm", 5, 8), "dummy"], ("vdd", "ps", "vcn"),
-        bottom_gates=("xbn_p",)),
+    Row("p_cascode", "pfet", ["dummy", *names("xmc", 1, 8), "xbn_c1", "xbn_c2", *names("xmc", 9, 16), "dummy"],
+        ("vdd", "ps", "x", "qbn", "vcn")),
+    Row("m_copy", "pfet", ["dummy", *names("xm", 1, 8), "xbn_p1", "xbn_p2", *names("xm", 9, 16), "dummy"],
+        ("vdd", "ps", "qbn"), bottom_gates=("xbn_p1", "xbn_p2")),
 ]
 
 
@@ -227,6 +228,15 @@ def build():
     schematic = units.transistors(elements)
     layout, top, canvas = units.new_cell(CELL)
 
+    # Check that every transistor of the schematic has exactly one place in the rows
+    listed = collections.Counter(name for row in NMOS_ROWS + PMOS_ROWS for name in row.devices if name != "dummy")
+    if twice := sorted(name for name, count in listed.items() if count > 1):
+        raise SystemExit(f"placed more than once: {twice}")
+    if unplaced := sorted(set(schematic) - set(listed)):
+        raise SystemExit(f"transistors with no place in the rows: {unplaced}")
+    if unknown := sorted(set(listed) - set(schematic)):
+        raise SystemExit(f"placed but not in the schematic: {unknown}")
+
     # Place the NMOS rows inside a p-tap ring and the PMOS rows above, inside an n-tap ring
     count = sum(len(row.devices) for row in NMOS_ROWS + PMOS_ROWS)
     print(f"placing {count} units from {SCHEMATIC.relative_to(ROOT)}")
@@ -288,8 +298,10 @@ def build():
         rows_of[bar.net].add(bar.row)
     for net in terminals:
         rows_of[net].add("filters")
-    if missing := [port for port in PORTS if port not in rows_of]:
-        raise SystemExit(f"ports with no device: {missing}")
+    # A port that reaches no device still gets its pin, on a short trunk at the top edge
+    unused = [port for port in PORTS if port not in rows_of]
+    if unused:
+        print("ports with no device, pin only: " + ", ".join(unused))
     low = max(p_ring.inner.x1, n_ring.inner.x1) + 500
     high = min(p_ring.inner.x2, n_ring.inner.x2) - 500
     intervals = {}
@@ -297,6 +309,8 @@ def build():
         if net not in rings and (len(rows_of[net]) > 1 or net in PORTS):
             runs = [bar for bar in bars if bar.net == net]
             intervals[net] = (max([low] + [bar.low for bar in runs]), min([high] + [bar.high for bar in runs]))
+    for net in unused:
+        intervals[net] = (low, high)
     trunks = choose_trunks(intervals)
     print("trunks: " + ", ".join(f"{net} at {x / 1000:g} um" for net, x in sorted(trunks.items(), key=lambda item: item[1])))
 
@@ -335,6 +349,10 @@ def build():
         canvas.box("met1", box)
         units.via(canvas, x, box.cy, "met1", "met3")
         reach[bar.net].append(box.cy)
+
+    # Give each unused port a stub from the n-tap ring's top side to the top edge
+    for net in unused:
+        reach[net].append(n_ring.sides["top"].y1)
 
     # Draw the trunks, taking each port to the top edge
     for net, x in trunks.items():
