@@ -991,3 +991,32 @@ Lab probe with a 1 Gohm gate resistor
   units' DC operating point, so the run read 37 mV of cascode ripple even at
   1 kHz and was discarded. The runs kept in "Supply rejection" filter with a
   capacitor to vss instead (1 nF, then 2.5 pF with 200 to 400 kohm).
+
+Redraw of varsub_subtract for the cascoded M copy
+  The M copy grew to sixteen units with sixteen cascodes on pcb, and the N
+  cascode's bias became two core B units (qbn) under two cascodes on pcb. The
+  two bias units sit in the middle of the M copy's row, between its two halves
+  of eight, and their two cascodes in the middle of the cascode row, so both
+  rows stay symmetric about the cell's centre line with a dummy at each end.
+  pa reaches no device in this cell any more and gets a short met3 pin at the
+  top edge. The first ``signoff run signoff/varsub_subtract.toml`` of the
+  redrawn cell, on the tree of commit 6df76f8, found no DRC violation and
+  matched 66 devices and 8 ports in LVS, at 105.60 x 87.69 um and 9259.5 um2.
+  No layout failure was met. Two checks of that run failed for other causes,
+  and both are still open.
+
+  n_copy_gain gave no value. subtract_block instantiates varsub_subtract with
+  seven nodes and the subcircuit now has eight ports, so ngspice stops on too
+  few parameters. The bench must drive pcb before the row can be read.
+
+  The faults check could not build, because ``make -B layout`` stops on
+  varsub_cores's script, which does not yet draw the new cores schematic. The
+  two faults were therefore checked by hand on scratch copies of that tree,
+  building only varsub_subtract's GDS. With ncopy_drain_via, LVS failed with
+  one more nfet_01v8 net in the layout than in the schematic (the first N copy
+  unit's drain on a net of its own). With half_m_copy, LVS still matched and
+  DRC passed, and ``signoff sim signoff/varsub.toml op --corner tt --schematic
+  --samples 0`` read iref_ua = 14.31 to 14.32 uA (load at 1.0 and 0.2 V),
+  against 9.63 uA without the fault, so iref_typical fails. That op run
+  simulated every block as a schematic, because varsub_cores has no GDS in
+  that tree.
