@@ -999,11 +999,11 @@ Redraw of varsub_subtract for the cascoded M copy
   of eight, and their two cascodes in the middle of the cascode row, so both
   rows stay symmetric about the cell's centre line with a dummy at each end.
   pa reaches no device in this cell any more and gets a short met3 pin at the
-  top edge. The first ``signoff run signoff/varsub_subtract.toml`` of the
-  redrawn cell, on the tree of commit 6df76f8, found no DRC violation and
-  matched 66 devices and 8 ports in LVS, at 105.60 x 87.69 um and 9259.5 um2.
-  No layout failure was met. Two checks of that run failed for other causes,
-  and both are still open.
+  top edge. The redrawn cell passed DRC and LVS on its first run, so no layout
+  failure was met. ``signoff run signoff/varsub_subtract.toml`` on the tree
+  of commit 6df76f8 found no DRC violation and matched 66 devices and 8 ports
+  in LVS, at 105.60 x 87.69 um and 9259.5 um2. Two checks of that run failed
+  for other causes, and both are still open.
 
   n_copy_gain gave no value. subtract_block instantiates varsub_subtract with
   seven nodes and the subcircuit now has eight ports, so ngspice stops on too
@@ -1013,8 +1013,8 @@ Redraw of varsub_subtract for the cascoded M copy
   varsub_cores's script, which does not yet draw the new cores schematic. The
   two faults were therefore checked by hand on scratch copies of that tree,
   building only varsub_subtract's GDS. With ncopy_drain_via, LVS failed with
-  one more nfet_01v8 net in the layout than in the schematic (the first N copy
-  unit's drain on a net of its own). With half_m_copy, LVS still matched and
+  15 nets in the layout against 14 in the schematic, because the first N copy
+  unit's drain was a net of its own. With half_m_copy, LVS still matched and
   DRC passed, and ``signoff sim signoff/varsub.toml op --corner tt --schematic
   --samples 0`` read iref_ua = 14.31 to 14.32 uA (load at 1.0 and 0.2 V),
   against 9.63 uA without the fault, so iref_typical fails. That op run
