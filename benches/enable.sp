@@ -29,6 +29,13 @@ let idd_off_ua = -idd_off * 1e6
 echo "idd_off_ua = $&idd_off_ua"
 let iout = i(vload)
 wrdata enable.dat iout
+
+* nodes of the start-up and the m2 cascode gates
+let kick_a = v(xdut.kick_a)
+let kick_b = v(xdut.kick_b)
+let gate_a = v(xdut.xcores.ga)
+let gate_b = v(xdut.xcores.gb)
+wrdata enable_nodes.dat kick_a kick_b gate_a gate_b iout
 .endc
 
 .end

@@ -27,7 +27,11 @@ let supply = v(vdd)
 let kick_n = v(xdut.xstartup.kick_n)
 let na = v(xdut.na)
 let nb = v(xdut.nb)
-wrdata startup_fast_nodes.dat supply kick_n na nb iout
+let kick_a = v(xdut.kick_a)
+let kick_b = v(xdut.kick_b)
+let gate_a = v(xdut.xcores.ga)
+let gate_b = v(xdut.xcores.gb)
+wrdata startup_fast_nodes.dat supply kick_n na nb kick_a kick_b gate_a gate_b iout
 .endc
 
 .end

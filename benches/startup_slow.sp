@@ -21,6 +21,13 @@ wrdata startup_slow_op.dat iop
 tran 100n 1041u
 let iout = i(vload)
 wrdata startup_slow.dat iout
+
+* nodes of the start-up and the m2 cascode gates
+let kick_a = v(xdut.kick_a)
+let kick_b = v(xdut.kick_b)
+let gate_a = v(xdut.xcores.ga)
+let gate_b = v(xdut.xcores.gb)
+wrdata startup_slow_nodes.dat kick_a kick_b gate_a gate_b iout
 .endc
 
 .end

@@ -64,7 +64,7 @@ xmc_16 x pcb ps vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 
 * Filter the copy gates
 * Only the copies' own gates sit behind the resistors, outside the core loops. The cascode
-* gates stay on pb, so ps still follows core B's drains.
+* gates sit on pcb, unfiltered, so ps still follows core B's drains.
 xr_n1 na filter_n1 vss sky130_fd_pr__res_high_po w=0.35 l=22.5 $ four 22.5 um strips, about 92 kohm, with 3.8 pF of N copy gates puts the pole near 450 kHz
 xr_n2 filter_n1 filter_n2 vss sky130_fd_pr__res_high_po w=0.35 l=22.5
 xr_n3 filter_n2 filter_n3 vss sky130_fd_pr__res_high_po w=0.35 l=22.5
