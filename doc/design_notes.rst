@@ -991,3 +991,19 @@ Lab probe with a 1 Gohm gate resistor
   units' DC operating point, so the run read 37 mV of cascode ripple even at
   1 kHz and was discarded. The runs kept in "Supply rejection" filter with a
   capacitor to vss instead (1 nF, then 2.5 pF with 200 to 400 kohm).
+
+Cores block bench without the cores' new port
+  The redrawn varsub_cores passed DRC in both decks and LVS on its first
+  ``signoff run signoff/varsub_cores.toml`` (and again on the tree of commit
+  5a7affe), but its row, core_a_current, gave no value at any corner. ngspice
+  stopped with "Too few parameters for subcircuit type varsub_cores", because
+  benches/cores_block.sp still instantiates the cell with the ten ports it had
+  before pcb was added (benches/psrr_paths.sp does the same). The row cannot
+  run, on the schematic or on the layout, until the bench's instance gets pcb.
+  Copies of the run folders of commit 5a7affe, with pcb added to the instance
+  and left open and the deck otherwise unchanged, were run by hand with
+  ngspice and the bench's post script. On the extracted netlist they gave
+  I1 = 4.92 uA at tt, 4.83 at ss_cold, 5.20 at ff_hot, 3.76 at ff_hot_lowvdd
+  and 6.61 at ss_cold_highvdd, which is inside the row's 3.0 to 7.5 uA. The
+  bench's M copy loads still stand for the old cascodes (gates on pb,
+  L = 0.35 um), so these figures are not the row's.
