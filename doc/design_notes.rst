@@ -1003,20 +1003,28 @@ Redraw of varsub_subtract for the cascoded M copy
   failure was met. ``signoff run signoff/varsub_subtract.toml`` on the tree
   of commit 6df76f8 found no DRC violation and matched 66 devices and 8 ports
   in LVS, at 105.60 x 87.69 um and 9259.5 um2. Two checks of that run failed
-  for other causes, and both are still open.
+  for other causes, both since mended (below).
 
-  n_copy_gain gave no value. subtract_block instantiates varsub_subtract with
-  seven nodes and the subcircuit now has eight ports, so ngspice stops on too
-  few parameters. The bench must drive pcb before the row can be read.
+  n_copy_gain and varsub_cores's core_a_current gave no value in the first
+  runs of the redrawn cells, because subtract_block and cores_block still
+  instantiated the cells without pcb and ngspice stopped on too few
+  parameters. Both benches were then given pcb and the new loads (sixteen
+  M copy units with cascodes on pcb, the N cascode's bias on pb), and
+  subtract_block's run with the M copy off now replaces the N cascode bias
+  current that pb at vdd takes away.
 
-  The faults check could not build, because ``make -B layout`` stops on
-  varsub_cores's script, which does not yet draw the new cores schematic. The
-  two faults were therefore checked by hand on scratch copies of that tree,
-  building only varsub_subtract's GDS. With ncopy_drain_via, LVS failed with
-  15 nets in the layout against 14 in the schematic, because the first N copy
-  unit's drain was a net of its own. With half_m_copy, LVS still matched and
-  DRC passed, and ``signoff sim signoff/varsub.toml op --corner tt --schematic
-  --samples 0`` read iref_ua = 14.31 to 14.32 uA (load at 1.0 and 0.2 V),
-  against 9.63 uA without the fault, so iref_typical fails. That op run
-  simulated every block as a schematic, because varsub_cores has no GDS in
-  that tree.
+  The faults were first checked by hand on scratch copies, while varsub_cores
+  could not yet be built. With ncopy_drain_via, LVS failed with 15 nets in the
+  layout against 14 in the schematic. With half_m_copy, LVS still matched and
+  ``signoff sim signoff/varsub.toml op --corner tt --schematic --samples 0``
+  read iref_ua = 14.31 to 14.32 uA against 9.63 uA without the fault.
+
+Redraw of varsub_cores for the m2 cascodes
+  The p1 and p2 units (32 in all) stay in two common-centroid rows with both
+  cores interleaved, and the c1 and c2 units in two more, with an n-tap strip
+  above them to hold the 15 um latch-up spacing. The m2 cascodes, the start
+  followers and the level-shift followers share one deep n-well, each group in
+  its own p-well, beside m5. Every size is read from the schematic. The
+  redrawn cell passed DRC in both decks and LVS on its first run
+  (``signoff run signoff/varsub_cores.toml`` on the tree of commit 5a7affe),
+  at 236.72 x 145.66 um and 34481 um2, so no layout failure was met.
