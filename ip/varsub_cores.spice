@@ -91,7 +91,7 @@ xa_g_p1 ga pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xa_g_p2 ga pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa_g_d1 ga ga ha vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core diode units, the upper one with body effect, set the gate about 0.13 V above kick_a at any corner
 xa_g_d2 ha ha vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xa_g_start vdd kick_a ga ga sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the gate from kick_a while the start-up injects, because the bias branch conducts only once pa is low; off once the core runs, with ga 0.11 V or more above kick_a
+xa_g_start vdd kick_a ga ga sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the gate from kick_a while the start-up injects, because the bias branch conducts only once pa is low; off once the core runs, with ga 0.11 V or more above kick_a
 
 * core B bottom diode, copied by the start-up only
 xb_m1_1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A
@@ -171,7 +171,7 @@ xb_g_p1 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xb_g_p2 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb_g_d1 gb gb hb vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core diode units, the upper one with body effect, set the gate about 0.13 V above kick_b at any corner
 xb_g_d2 hb hb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xb_g_start vdd kick_b gb gb sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as core A
+xb_g_start vdd kick_b gb gb sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as core A
 
 * clamps while disabled
 xa_offp pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds the gate at vdd
