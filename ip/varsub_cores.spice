@@ -164,7 +164,7 @@ xb_rz2 zb1 zb vss sky130_fd_pr__res_high_po w=2 l=49.2
 xb_cc zb vdd sky130_fd_pr__cap_mim_m3_1 w=85 l=85 $ 14 pF, pb also carries the M copy's gates; 7 pF rang at 19% overshoot
 
 * core B cascode of m2, each in an isolated p-well tied to its source
-xb_k db gb eb eb sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so core B's m2 branch keeps about 0.1 %/V of supply slope, which the M copy subtracts from what the N copy and the output add
+xb_k db gb eb eb sky130_fd_pr__nfet_01v8 w=10 l=0.23 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so core B's m2 branch keeps about 0.1 %/V of supply slope, which the M copy subtracts from what the N copy and the output add; 0.20 um read 0.35 %/V on core B at ff_hot
 
 * core B cascode gate bias
 xb_g_p1 gb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own unit on pb, so each cascode comes up with its own core
