@@ -114,6 +114,21 @@ def dc_sweeps():
     return up_vdd, up_iout, down_vdd, down_iout
 
 
+def supply_ramp(end, final):
+    """A supply ramp from 0 V to end over 1 s, held for 0.1 s, with the output on from 1.3 V."""
+    time = np.linspace(0.001, 1.1, 1100)
+    vdd = np.minimum(time, 1.0) * end
+    iout = np.where(vdd >= 1.3, final, 0.0)
+    return time, vdd, iout
+
+
+def write_startup_dc(folder, end=1.805, final=10.006 * UA):
+    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
+    write_record(folder / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
+    write_record(folder / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
+    write_record(folder / "ramp.dat", ["time", "supply", "iout"], *supply_ramp(end, final))
+
+
 # Temperature and supply
 
 def test_tc_box_method_known_answer():
@@ -401,21 +416,65 @@ def test_startup_dc_known_answer():
     up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
     up = measure.sweep_current(up_vdd, up_iout, 1.805)
     down = measure.sweep_current(down_vdd, down_iout, 1.805)
-    figures = measure.startup_dc_figures(up, down)
+    ramp = measure.ramp_end(*supply_ramp(1.805, 10.006 * UA)[1:], 1.805)
+    figures = measure.startup_dc_figures(up, down, ramp, 0.01)
     assert figures["iref_up_ua"] == pytest.approx(10.005, rel=1e-9)
     assert figures["iref_down_ua"] == pytest.approx(10.025, rel=1e-9)
     assert figures["mismatch_pct"] == pytest.approx(0.02 / 10.025 * 100, rel=1e-6)
+    assert figures["iref_ramp_ua"] == pytest.approx(10.006, rel=1e-9)
+    assert figures["ramp_mismatch_pct"] == pytest.approx(0.001 / 10.025 * 100, rel=1e-6)
 
 
 def test_startup_dc_cli(tmp_path, capsys, monkeypatch):
-    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
-    write_record(tmp_path / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
-    write_record(tmp_path / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
-    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "--vdd", 1.805)
+    write_startup_dc(tmp_path)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 1.805)
     assert status == 0, err
     figures = figures_of(out)
     assert figures["iref_up_ua"] == pytest.approx(10.005, rel=1e-6)
     assert figures["mismatch_pct"] == pytest.approx(0.02 / 10.025 * 100, rel=1e-5)
+    assert figures["iref_ramp_ua"] == pytest.approx(10.006, rel=1e-6)
+    assert figures["ramp_mismatch_pct"] == pytest.approx(0.001 / 10.025 * 100, rel=1e-3)
+
+
+def test_startup_dc_fails_when_the_ramp_holds_a_zero_state(tmp_path, capsys, monkeypatch):
+    write_startup_dc(tmp_path, final=0.0)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 1.805)
+    assert status == 2
+    assert "ramp from 0 V ends at 0 uA and the up sweep at 10.01 uA" in err
+    assert "so a zero state may be held" in err
+    assert " = " not in out
+
+
+def test_startup_dc_ramp_tolerance(tmp_path, capsys, monkeypatch):
+    # Take 0.5% of the down sweep's current inside 1% and outside 0.2%
+    write_startup_dc(tmp_path, final=(10.005 + 0.05) * UA)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 1.805)
+    assert status == 0, err
+    assert figures_of(out)["ramp_mismatch_pct"] == pytest.approx(0.05 / 10.025 * 100, rel=1e-3)
+
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 1.805, "--tol", 0.002)
+    assert status == 2
+    assert "so a zero state may be held" in err
+
+
+def test_startup_dc_ramp_must_run_from_zero_to_the_corner_supply(tmp_path, capsys, monkeypatch):
+    write_startup_dc(tmp_path, end=1.62)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 1.805)
+    assert status == 2
+    assert "ramp.dat: ramp ends at 1.62 V, not at the corner supply 1.805 V" in err
+
+    time, vdd, iout = supply_ramp(1.805, 10.005 * UA)
+    write_record(tmp_path / "ramp.dat", ["time", "supply", "iout"], time, vdd + 0.1, iout)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 1.905)
+    assert status == 2
+    assert "ramp.dat: ramp starts at 0.101805 V, more than 1% of the corner supply from 0 V" in err
+    assert " = " not in out
 
 
 # Bad records through the command line
@@ -503,32 +562,30 @@ def test_aggressor_needs_quiet_points():
 
 
 def test_startup_dc_takes_corner_supply_from_environment(tmp_path, capsys, monkeypatch):
-    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
-    write_record(tmp_path / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
-    write_record(tmp_path / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
+    write_startup_dc(tmp_path)
 
     monkeypatch.setenv("SIGNOFF_VDD", "1.805")
-    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat")
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat")
     assert status == 0, err
     assert figures_of(out)["iref_down_ua"] == pytest.approx(10.025, rel=1e-6)
 
     # Fail without a supply to compare at
     monkeypatch.delenv("SIGNOFF_VDD")
-    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat")
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat")
     assert status == 2
     assert "give --vdd or set SIGNOFF_VDD" in err
 
 
 def test_startup_dc_fails_outside_sweep_and_on_swapped_files(tmp_path, capsys, monkeypatch):
-    up_vdd, up_iout, down_vdd, down_iout = dc_sweeps()
-    write_record(tmp_path / "up.dat", ["v-sweep", "i(vload)"], up_vdd, up_iout)
-    write_record(tmp_path / "down.dat", ["v-sweep", "i(vload)"], down_vdd, down_iout)
+    write_startup_dc(tmp_path)
 
-    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "--vdd", 2.1)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "up.dat", "down.dat", "ramp.dat",
+                                "--vdd", 2.1)
     assert status == 2
     assert "up.dat: supply 2.1 V is outside the sweep" in err
 
-    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "down.dat", "up.dat", "--vdd", 1.8)
+    status, out, err = run_main(capsys, monkeypatch, tmp_path, "startup_dc", "down.dat", "up.dat", "ramp.dat",
+                                "--vdd", 1.8)
     assert status == 2
     assert "down.dat: scale v-sweep must be rising" in err
     assert " = " not in out

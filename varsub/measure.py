@@ -12,6 +12,7 @@ import numpy as np
 MIN_POINTS = 3
 NO_STEP_V = 1e-9
 SWEEP_END_V = 1e-6
+RAMP_START = 0.01
 
 
 class MeasureError(Exception):
@@ -306,14 +307,34 @@ def sweep_current(vdd, iout, at):
     return float(np.interp(at, vdd[order], iout[order]))
 
 
-def startup_dc_figures(up, down):
+def startup_dc_figures(up, down, ramp, tol):
+    """Sweep currents at the corner supply, with the slow ramp from zero held to the up sweep."""
     if not down > 0:
         raise MeasureError(f"down-sweep current {down:g} A is not positive")
+
+    # Refuse the sweeps' figures when the ramp ends elsewhere, because the
+    # ramp alone starts from the zero state
+    ramp_miss = abs(ramp - up) / down
+    if ramp_miss > tol:
+        raise MeasureError(f"ramp from 0 V ends at {ramp * 1e6:.4g} uA and the up sweep at {up * 1e6:.4g} uA, "
+                           f"{ramp_miss * 100:.3g}% of the down sweep's current apart, so a zero state may be held")
     return {
         "iref_up_ua": up * 1e6,
         "iref_down_ua": down * 1e6,
         "mismatch_pct": abs(up - down) / abs(down) * 100,
+        "iref_ramp_ua": ramp * 1e6,
+        "ramp_mismatch_pct": ramp_miss * 100,
     }
+
+
+def ramp_end(vdd, iout, supply):
+    """Current at the end of a supply ramp that starts at 0 V and ends at the corner supply."""
+    # Allow the first time step, because a run with uic records no point at t = 0
+    if not 0 <= vdd[0] <= RAMP_START * supply:
+        raise MeasureError(f"ramp starts at {vdd[0]:g} V, more than {RAMP_START:.0%} of the corner supply from 0 V")
+    if abs(vdd[-1] - supply) > SWEEP_END_V:
+        raise MeasureError(f"ramp ends at {vdd[-1]:g} V, not at the corner supply {supply:g} V")
+    return float(iout[-1])
 
 
 def min_supply(vdd, margins):
@@ -433,8 +454,10 @@ def run_startup_dc(args):
         with naming(resolve(name)):
             vdd, iout = read_table(name, ("vdd", "iout"), rule)
             currents.append(sweep_current(vdd, iout, supply))
-    with naming(resolve(args.downfile)):
-        report(startup_dc_figures(*currents))
+    with naming(resolve(args.rampfile)):
+        _, vdd, iout = read_table(args.rampfile, ("time", "vdd", "iout"), "rising")
+        currents.append(ramp_end(vdd, iout, supply))
+    report(startup_dc_figures(*currents, args.tol))
 
 
 def run_headroom(args):
@@ -507,10 +530,14 @@ def build_parser():
     overshoot.add_argument("--t0", type=number, required=True, help="time of the current step, s")
     overshoot.set_defaults(run=run_overshoot)
 
-    startup_dc = commands.add_parser("startup_dc", help="up and down supply sweeps (columns vdd, iout)")
+    startup_dc = commands.add_parser("startup_dc", help="up and down supply sweeps (columns vdd, iout) "
+                                                       "and a supply ramp from 0 V (columns time, vdd, iout)")
     startup_dc.add_argument("upfile")
     startup_dc.add_argument("downfile")
+    startup_dc.add_argument("rampfile")
     startup_dc.add_argument("--vdd", type=number, help="supply to compare at, V (default $SIGNOFF_VDD)")
+    startup_dc.add_argument("--tol", type=fraction, default=0.01,
+                            help="largest gap between the ramp's end and the up sweep, over the down sweep's current")
     startup_dc.set_defaults(run=run_startup_dc)
 
     headroom = commands.add_parser("headroom", help="lowest supply of each margin (columns vdd, margins)")
