@@ -26,12 +26,13 @@ option reltol=1e-5
 * carries a state from its start, so neither shows that the circuit leaves its
 * zero state, and the step size does not help convergence. Below about 0.3 V the
 * load at 1.0 V forward-biases the output devices' drain junctions into the
-* filtered rail, and there the search fails at one or two scattered points at tt
-* and the cold corners and ends in the transient fallback, which signoff notes.
+* filtered rail, and there the search can fail at scattered points, most often at
+* tt and the cold corners, and end in the transient fallback, which signoff notes.
 * No solver setting that was tried (iteration limits, gmin and source steps, KLU,
-* reltol 1e-6) converged at every such point of the five corners. 200 iterations
-* a gmin or source step, in place of 50, leave fewer points to the fallback.
-option itl2=200
+* reltol 1e-6) converged at every such point of the five corners. 1000 iterations
+* for the direct search and for each gmin or source step, in place of 100 and 50,
+* leave the fewest.
+option itl1=1000 itl2=1000
 
 * up from 0 V and down from 2.0 V, both ending at the corner supply
 dc vsup 0 $vend 0.005
