@@ -991,3 +991,90 @@ Lab probe with a 1 Gohm gate resistor
   units' DC operating point, so the run read 37 mV of cascode ripple even at
   1 kHz and was discarded. The runs kept in "Supply rejection" filter with a
   capacitor to vss instead (1 nF, then 2.5 pF with 200 to 400 kohm).
+
+DC start-up sweeps fell back again and could not see a failed start-up
+  In the CI run of commit 451775e signoff noted that the up sweep of
+  startup_dc fell back on ngspice's transient operating point at tt and
+  ss_cold, although the deck said that itl2 = 200 left no point to it.
+  ``signoff sim signoff/varsub.toml startup_dc --corner tt`` and ``--corner
+  ss_cold`` on that commit show one fallback each in the ngspice log. signoff
+  sim prints no bench notes, so the log was searched for "Transient op
+  finished", the text that signoff's note rests on. Swept again by hand from
+  those run folders as one single-point sweep a supply, the searches that fail
+  are at 0.170 V (tt) and 0.155 V (ss_cold).
+
+  Under HSPICE compatibility every point of a dc sweep is a new operating-point
+  search (see "Transient fallback in the DC start-up sweeps"), so whether a
+  point converges depends on that point alone, and the step size cannot help.
+  Below about 0.3 V the load at 1.0 V forward-biases the drain junctions of the
+  output devices into vdd_f, which rises above vdd (0.207 V at a supply of
+  0.155 V at ss_cold, with 32 uA flowing back into the rail). There the direct
+  iteration, gmin stepping and source stepping sometimes all fail to meet
+  reltol = 1e-5. Every solver setting that was tried moved these points but
+  left some. The table lists single-point searches from 0 to 0.3 V in 5 mV
+  steps at the five corners, run by hand from the run folders of commit
+  451775e. No search fell back at ff_hot.
+
+  ==========================================  ===================================================
+  Setting                                     Supplies that fell back (V)
+  ==========================================  ===================================================
+  itl2 = 200, as built                        tt 0.170, ss_cold 0.155
+  itl1 = itl2 = 1000                          ss_cold 0.155
+  KLU, with itl2 = 200 or itl1 = itl2 = 1000  tt 0.000 and 0.105, ss_cold_highvdd 0.120
+  reltol = 1e-6                               tt 0.025, 0.105 and 0.270, ss_cold 0.120 and 0.295,
+                                              ss_cold_highvdd 0.120
+  reltol = 1e-6 with KLU                      tt 0.000, 0.105 and 0.280, ss_cold 0.120 and 0.295,
+                                              ff_hot_lowvdd 0.295, ss_cold_highvdd 0.120 and 0.290
+  ==========================================  ===================================================
+
+  Whole sweeps, run by hand with the deck's options changed, agree. At tt,
+  ss_cold and ss_cold_highvdd the default itl2 of 50 left 6 points (1, 3 and
+  2), and over the five corners itl2 = 200 left one at tt and one at ss_cold.
+  At tt and ss_cold, an itl2 of 1000 alone left one at ss_cold, and
+  gminfactor = 3 or itl1 = 400 with itl2 = 200 left one at each. KLU left 3
+  over the five corners (tt 2, ss_cold_highvdd 1). Starting every point with
+  source stepping (noopiter, gminsteps = 0) left 10 at tt alone, between 0.755
+  and 1.78 V. itl1 = itl2 = 1000 left one over the five corners, at 0.155 V at
+  ss_cold, and it lets most points converge in the direct search (at tt 15 of
+  the 361 up-sweep points went on to gmin stepping, against 160 with
+  itl2 = 200 alone). The deck now uses it and says why a point can still fall
+  back.
+
+  Those points never reach the figures, which come from new searches at the
+  corner supply. The fresh searches hide a worse gap, though. Neither sweep
+  starts from the zero state, so the rows cannot see a start-up that fails.
+  With the start-up's two injectors (xkick_a, xkick_b) taken out of the netlist
+  of a tt run folder of commit cd7f62a, both sweeps still end at 9.5612 uA
+  (mismatch_pct 1.0e-8) and both rows would be met, while a slow ramp of the
+  supply from zero ends at 19.247 uA with core B held off (nb at 55 mV, pb at
+  1.578 V). At ss_cold the circuit started without the injectors, and the ramp
+  and the sweeps agreed.
+
+  The bench now ramps the supply after the sweeps. Every node starts
+  discharged (uic), and the supply rises to the corner supply over 1 s and
+  holds for 0.1 s. Gear integration is used because trapezoidal steps of 1 ms
+  rang by up to 0.43% around the up sweep above 1.3 V at ss_cold. The post
+  script prints iref_ramp_ua and ramp_mismatch_pct, and it fails the bench
+  when the ramp's last current is more than 1% of the down sweep's current
+  away from the up sweep's. Only the end is judged, because near turn-on,
+  where the start-up hands over, the ramp leaves the up sweep by up to 0.46%
+  (tt, 1.12 V) and 0.84% (ss_cold, 1.25 V). Elsewhere above 0.9 V the two
+  agree within 0.022% at every corner. The ramp adds 2 to 4 s a corner, and
+  the whole bench took 61 to 127 s a corner. The figures below are from
+  ``signoff sim signoff/varsub.toml startup_dc --corner CORNER`` on commit
+  fdc8cd7, one corner a run. A ramp_mismatch_pct of 0 means that the two
+  currents agree to every printed digit.
+
+  ================  ==========  ============  ============  =================  ================
+  Corner            iref_up_ua  mismatch_pct  iref_ramp_ua  ramp_mismatch_pct  Fallbacks
+  ================  ==========  ============  ============  =================  ================
+  tt                9.5612      3.1e-9        9.5612        5.2e-8             none
+  ss_cold           8.5801      4.4e-8        8.5801        3.5e-8             1, up at 0.155 V
+  ff_hot            10.962      9.1e-9        10.962        9.1e-9             none
+  ff_hot_lowvdd     7.9567      3.0e-8        7.9567        1.4e-8             none
+  ss_cold_highvdd   11.930      2.5e-8        11.930        0                  none
+  ================  ==========  ============  ============  =================  ================
+
+  signoff will go on noting the fallback at ss_cold. It sets HSPICE
+  compatibility for the SKY130 kit in every run, so the sweeps cannot be made
+  continuations from the deck.
