@@ -20,7 +20,9 @@ xdiode_na1 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xdiode_na2 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiode_na3 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiode_na4 na na 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-itest_na vdd feed_na 5u
+* Each feed falls with temperature as its core's current does, so that the N cascode's
+* bias, which core B's pb sets, follows the die as in the whole circuit.
+btest_na vdd feed_na i = 4.9u * (1 - 1.44e-3 * (temper - 27))
 vmeter_na feed_na na 0
 rhold_na na 0 1t
 
@@ -65,7 +67,7 @@ fref_pa 0 pa vmeter_pa 1
 fset_pa pa 0 vmeter_na 1
 rhold_pa pa vdd 1g
 
-* core B PMOS source, fed by I2 from ifeed_pb
+* core B PMOS source, fed by I2 from bfeed_pb
 xsource_pb1 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pb2 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource_pb3 qb pb srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -94,7 +96,7 @@ xstack_m1b4 sb sb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 fref_pb 0 pb vmeter_pb 1
 fset_pb pb 0 vmeter_feed_pb 1
 rhold_pb pb vdd 1g
-ifeed_pb vdd feed_pb 4u
+bfeed_pb vdd feed_pb i = 4.8u * (1 - 2.6e-3 * (temper - 27))
 vmeter_feed_pb feed_pb 0 0
 fbias_vcn 0 xsubtract.vcn vmeter_feed_pb 0
 

@@ -114,7 +114,7 @@ xb_r2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2 l=85.62
 xb_r3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2 l=85.62
 xb_r4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2 l=85.62
 xb_r5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2 l=85.62
-xb_r6 rb5 vss sky130_fd_pr__res_generic_po w=2 l=40 $ 1.0 kohm, about 1.4% of R_B; sets the linear term of Iref against temperature, re-centred once the m2 cascodes and the N cascode bias were in
+xb_r6 rb5 vss sky130_fd_pr__res_generic_po w=2 l=20 $ 0.5 kohm, about 0.7% of R_B; sets the linear term of Iref against temperature, re-centred once the m2 cascodes and the N cascode bias were in
 
 * core B PMOS sources
 xb_p1_1 q1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same units as core A; the M copy is 16 of these
