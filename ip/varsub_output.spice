@@ -30,8 +30,8 @@ xdiode17 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.
 xdiode18 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdiode19 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdiode20 diode_drain x vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdiode_cascode1 x cascode diode_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58 $ matches the copy cascode
-xdiode_cascode2 x cascode diode_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xdiode_cascode1 x cascode diode_drain vdd_f sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=11.6 pd=40.29 ps=80.58 $ matches the copy cascode
+xdiode_cascode2 x cascode diode_drain vdd_f sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=11.6 pd=40.29 ps=80.58
 
 * Copy into iout
 xcopy1 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same units as the diode side
@@ -54,8 +54,8 @@ xcopy17 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 
 xcopy18 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcopy19 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcopy20 copy_drain out_gate vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcopy_cascode1 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58 $ L = 1, because at 0.35 um the drain's swing moved copy_drain and the copy added 0.1 %/V; one shared drain strip keeps the iout junction to vdd_f under 11 fF
-xcopy_cascode2 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xcopy_cascode1 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=11.6 pd=40.29 ps=80.58 $ L = 1, because at 0.35 um the drain's swing moved copy_drain and the copy added 0.1 %/V; twice the width keeps the cascode bias units 135 mV above V_dsat at ss_cold, and one shared drain strip a side holds the iout junction to 11.6 um2
+xcopy_cascode2 iout cascode copy_drain vdd_f sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=11.6 pd=40.29 ps=80.58
 
 * Filter the copy gates in two sections
 * Tie the R_F bodies to vdd_f (an nwell under the resistor), not vss. With the bodies on
@@ -84,8 +84,8 @@ xr_b7 bias_filter6 bias_filter7 vss sky130_fd_pr__res_high_po w=0.35 l=30
 xr_b8 bias_filter7 na_b vss sky130_fd_pr__res_high_po w=0.35 l=30
 xc_b na_b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF to vss, so na_b stays quiet against the units' sources
 
-xbias_top bias_mid cascode vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode half of the self-cascode, sets about 0.19 V across the mirror units at ss_cold under the longer cascodes
-xbias_cascode bias_drain cascode bias_mid vdd_f sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of the copy cascodes at a quarter of their current
+xbias_top bias_mid cascode vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode half of the self-cascode, leaves the mirror units and the bias units each over 110 mV above V_dsat at ss_cold and 1.57 V
+xbias_cascode bias_drain cascode bias_mid vdd_f sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a quarter of the copy cascodes at a quarter of their current
 xbias_switch bias_drain en cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sits in the diode drain, so its drop does not reach the cascode bias
 xbias_unit1 cascode na_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core units, 2.5 uA of bias
 xbias_unit2 cascode na_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
