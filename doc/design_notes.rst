@@ -395,6 +395,93 @@ ss_cold: at least 141 mV on every cascode and copy except p1 and p2 of both
 cores (50 to 54 mV) and the M copy (60 mV). Those three sit under a cascode,
 so their V_SD is set by the cascode's V_SG and does not fall with the supply.
 
+Supply cancellation
+-------------------
+
+Each core's current used to follow the supply through two branches. m2's drain
+sits one follower V_GS above the mirror gate, so it moves with vdd, and the
+short cascode c1 in the kick branch took the whole supply change while p1 under
+it sat only 49 mV above V_DSsat. The copies mirror na and nb, which carry the
+kick branches' currents, so both paths reached Iref. The fifth release holds
+both in one change.
+
+The headroom was worked out at ss_cold and 1.57 V on the fourth release before
+sizing (device reads on the schematics). kick_a sits at 1.278 V, so p1 and c1
+share 292 mV. m2's drain sat at 0.99 V and R_A's top at 0.56 V, with m2's
+V_DSsat at 43 mV, so an m2 cascode must hold its source at 0.70 V or more and
+keep 0.15 V across itself. With the cascode in its own p-well (no body effect,
+V_GS near 0.63 V) the gate window is 1.33 to 1.50 V at ss_cold and 1.18 to
+1.49 V at ff_hot_lowvdd. With p1 at W/L 5 a unit (two 10/4 um instances),
+V_DSsat falls to 77 mV, so 100 mV of margin needs 177 mV of V_SD and leaves
+c1 about 115 mV.
+
+The circuit:
+
+- Each m2 is cascoded by nfet_01v8 units (four 10/0.5 um in core A, one in
+  core B) in an isolated p-well tied to the cascode's source (ea, eb).
+- The cascode gate (ga, gb) comes from a bias branch of one PMOS unit on the
+  core's own mirror gate into two core diode units, the upper one on the
+  substrate. Its body effect puts the gate about 0.13 V above kick_a at every
+  corner: 1.41 V at ss_cold and 1.14 V at ff_hot_lowvdd, at 1.57 V. The
+  headroom bench shows both ends of the window: m2 keeps 184 mV (core A) and
+  the cascode 209 mV at ss_cold, and m2 138 mV and the cascode 434 mV at
+  ff_hot_lowvdd.
+- p1 and p2 are twice as wide, in weaker inversion (eight 10/4 um instances
+  a branch). c1 and c2 are eight 10/1 um instances whose gates sit on pca
+  (pcb), below the mirror gate by the drop of the follower's sink current in
+  a 30 kohm poly strip (xa_rs, xb_rs), so p1 gains the V_SD that c1 gives up.
+  The M copy takes the same units (sixteen, with cascodes on pcb).
+- The compensation was re-set for the doubled gate load: the zero resistors
+  went from 12 and 8 kohm to 24 and 16 kohm.
+
+The headroom bench, with ``--at 1.57``, prints each margin at ss_cold and
+1.57 V on the schematics: p1 113 and 117 mV (cores A and B), m2 184 and
+241 mV, the m2 cascodes 209 and 282 mV, the N copy 147 mV and its cascode
+128 mV, the M copy 120 mV, the output mirror 148 and 146 mV, and the output
+cascode 270 mV. Three sit below 100 mV: c1 (50 and 41 mV), because kick_a
+leaves the kick branch only 292 mV, and the cascode gate bias units (84 and
+79 mV), whose current sets only the gate voltage.
+
+Line regulation was taken to the project's 0.2 %/V aim in four recorded
+attempts. The table gives the line bench's box figure at loads of 0.2 and
+1.0 V on the schematics. The DC figures of the extracted cells are the same,
+because extraction adds capacitance only.
+
+==================================  ===========  ===========  ===========  =============  ===============
+Attempt (%/V at 0.2 / 1.0 V)        tt           ss_cold      ff_hot       ff_hot_lowvdd  ss_cold_highvdd
+==================================  ===========  ===========  ===========  =============  ===============
+As built (fourth release)           1.05 / 1.02  0.28 / 0.25  1.33 / 1.30  1.45 / 1.42    0.13 / 0.14
+1. m2 cascodes, kick branch held    0.27 / 0.30  0.37 / 0.41  0.22 / 0.25  0.26 / 0.29    0.36 / 0.39
+2. N cascode L = 3, cascoded bias   0.22 / 0.25  0.29 / 0.33  0.20 / 0.23  0.22 / 0.25    0.30 / 0.34
+3. Output cascodes L = 1            0.16 / 0.17  0.22 / 0.23  0.15 / 0.16  0.17 / 0.18    0.24 / 0.25
+4. Core B's cascode at 10/0.23 um   0.07 / 0.09  0.16 / 0.17  0.03 / 0.04  0.05 / 0.06    0.18 / 0.19
+==================================  ===========  ===========  ===========  =============  ===============
+
+Attempt 1 brought both cores' slopes (na and nb replicas) down to 0.06 to 0.08
+and 0.11 to 0.15 %/V from 1.5 to 1.9 and 4.4 to 5.3 %/V. What was left was
+the paths: each of the N copy and the output added about 0.1 %/V. The N copy
+adds through ns, which moved 2 to 3 mV as x followed vdd_f. A 10/2 um N
+cascode moved nothing. A 10/3 um cascode, with its bias taken from two core B
+units under two cascodes on pcb instead of one bare unit on pa, held ns within
+1 mV (attempt 2), which is the 30 mV of headroom left at x allows. The output
+copy's cascode took the supply change on its drain while the diode side's did
+not. A first probe that lengthened one of the two cascode instances a side
+showed nothing, so the probe was taken for a dead end until the second
+instance was found. With both at L = 1 um the output added 0.015 %/V
+(attempt 3). In attempt 4 core B's m2 cascode was shortened, so core B's m2
+branch, which the M copy mirrors, keeps about 0.1 %/V that cancels what the
+N copy and the output add. The trim holds at all five corners from 0.23 to
+0.25 um. At 0.20 um core B's own slope read 0.35 %/V at ff_hot, over the
+0.3 %/V row, and at 0.15 um Iref's slope turned negative by up to 0.14 %/V.
+The trim rests on a short channel's output conductance, so it moves with the
+process, which the five corners cover and mismatch does not.
+
+Each step moved the linear term of Iref against temperature. Taking the N
+cascode's bias from core B, whose current falls 2600 ppm/K against core A's
+1440, moved it by -0.26 % at every corner (tc 42.9 ppm/C at tt). R_B's generic
+poly segment was shortened from 93.4 to 40 um, and after the trim to 20 um,
+which moves the linear term by 0.0035 % a micrometre and Iref by about -0.1%.
+
 Supply rejection
 ----------------
 
@@ -1115,3 +1202,61 @@ DC start-up sweeps fell back again and could not see a failed start-up
   signoff will go on noting the fallback at ss_cold. It sets HSPICE
   compatibility for the SKY130 kit in every run, so the sweeps cannot be made
   continuations from the deck.
+
+Cascode gate held the cores at zero
+  With the m2 cascodes in, startup_fast read 0.85 nA at tt and 0.21 nA at
+  ss_cold after the ramp (``signoff sim signoff/varsub.toml startup_fast
+  --schematic``). The start-up injects at kick_a and releases once na and nb
+  rise, which its own injection does. The cascode gate's bias branch conducts
+  only once pa is low, and pa falls only once m2's path conducts, so neither
+  came up. A follower from vdd with its gate on kick_a now lifts ga while the
+  start-up injects, and is off once the core runs, with ga 0.11 V or more
+  above kick_a. On the substrate it lifted ga to only 0.55 V and startup_fast
+  read 20.5 us at ss_cold. In its own p-well (1/0.5 um) it read 6.2 to
+  11.7 us, and after the N cascode's bias moved to pb, 18.0 us at ss_cold,
+  where core B missed the first kick. At 4/0.5 um it reads 6.4 to 15.9 us.
+
+Loops rang once p1 and p2 doubled
+  With p1, p2 and the M copy doubled and the cascode gates behind 30 kohm,
+  the loop bench read 12.9, 8.4, 17.1, 13.6 and 11.9% overshoot (tt, ss_cold,
+  ff_hot, ff_hot_lowvdd, ss_cold_highvdd) on the schematics, against 20% and
+  at most 4.3% before. The shift resistors alone were not the cause: shorting
+  them left 17.5% at ff_hot. Doubling the zero resistors, to 24 and 16 kohm
+  in two strips each, gave 0.5, 0.05, 2.75, 1.66 and 0.16%. An 8 pF plate in
+  core A also worked but cost area.
+
+Subtraction bench lost the N cascode's bias with the M copy off
+  subtract_block takes M from the change in x current when pb is pulled to vdd.
+  Once the N cascode's bias units sat on pb as well, that run also turned
+  vcn off, and the post script stopped on an effective M of -2.86 at 85 C. The
+  run with the M copy off now feeds vcn the current of two of the eight units
+  from the bench's core B feed.
+
+Model off by 2.2% at ff_hot and ss_cold_highvdd
+  The main run on commit 4541f67 read model_temperature at 2.17% (ff_hot) and
+  2.16% (ss_cold_highvdd), against 2%. subtract_block fed each core side with
+  a current fixed over temperature, so the N cascode's bias, now on pb, stood
+  still there while in the whole circuit it falls with core B's current. The
+  feeds now fall with temperature as the cores' currents do (1440 and
+  2600 ppm/K), and the figure reads 0.41 to 1.21% (main run on commit
+  889a09c).
+
+Core B's cascode at 5 um broke the drawn cell
+  A 5/0.25 um cascode for core B gave the best trim on the schematics, but
+  the drawn cell then failed DRC (via.2 at 19.3, 11.5 um) and LVS (db merged
+  with ea, da and ga), because a device narrower than the isolated row's
+  tracks has its strips stretched over the other tracks. The cascode stays at
+  the row's 10 um width and is shortened instead.
+
+Output cascodes squeezed their bias units
+  Lengthening the output cascodes to 1 um raised their V_SG, so the cascode
+  node fell and the two bias units on na_b kept only 63 mV above V_DSsat at
+  ss_cold and 1.57 V (168 mV before). Cascodes of 40/1 um a side and a 3/2.5 um
+  triode half in the self-cascode give the mirror units 116 mV and the bias
+  units 135 mV.
+
+Fault patch lost its heading
+  Regenerating half_output_copy after the output cascodes changed wrote the
+  new hunk over the file that the heading was read from, so the patch lost
+  the lines that say it is a deliberate test bug, and signoff's faults check
+  stopped on that. The heading was restored from the previous commit.
