@@ -18,7 +18,10 @@ res_high_po, and core B's is res_high_po with a res_generic_po segment in
 series, so I1 falls by about 1400 ppm/K and I2 by about 2450 ppm/K. The
 transistors are sized so that N*I1 and M*I2 fall by the same current with
 temperature, bend alike over the range, and rise by nearly the same current
-with supply, and their difference stays flat.
+with supply, and their difference stays flat. Each core's resistor driver is
+cascoded from a bias branch of its own, and its PMOS sources are held by
+cascodes biased below their gates, so each core's current moves less than
+0.3 %/V with the supply before the subtraction.
 
 A wide-swing cascoded subtraction mirror sinks N*I1 from an internal node x
 and sources M*I2 into it. A 1:1 wide-swing cascoded PMOS mirror copies the
@@ -340,18 +343,14 @@ Rows not met
 ------------
 
 Every row of the specification and every project row is met at every
-corner. Two aims of the design plan that the specification does not bound
-are missed. Both stay on the project's pending list with their reasons.
+corner, the line regulation aim of 0.2 %/V and the two cores' own supply
+slopes of 0.3 %/V included. One aim of the design plan that the
+specification does not bound is missed, and stays on the project's pending
+list with its reason.
 
-- Each core's own supply slope (plan aim, 1 %/V): core A moves 1.46 to
-  1.88 %/V and core B 4.38 to 5.30 %/V (line bench). Core B's short m2, which
-  sets the curvature match, raised its slope. The subtraction cancels most
-  of it, and the line regulation row (2 %/V) reads 0.12 to 1.45 %/V in the
-  CI run of commit 82cb5e1.
 - Mismatch at ss_cold (plan aim, 3.0%): sigma/mean of the output current is
-  3.78% at ss_cold and 3.18% at ff_hot in 50 fixed-seed samples (``make
-  mismatch-corners`` on commit c7d487c), and 3.38% at tt, where the sigma
-  row (5%) is judged.
+  3.85% at ss_cold and 3.27% at ff_hot in 50 fixed-seed samples (``make
+  mismatch-corners`` on commit cbca8a0). The sigma row (5%) is judged at tt.
 
 Typical performance
 -------------------
@@ -374,12 +373,13 @@ The same currents against the supply at tt, each as its change from its own valu
 
 Supply rejection, the output ripple over Iref for 1 V of supply ripple, at
 each corner, load at 1.0 V. Below about 10 kHz the rejection is the line
-regulation. From 100 kHz to 100 MHz it is 22 to 26 dB at every corner except
-near 1 MHz, where it rises to 36 to 42 dB: there the ripple that passes the
-two-section gate filter cancels part of the ripple that reaches IOUT directly
-through the output cascode's drain capacitance. Do not count on the notch
-away from 1 MHz. If your load needs more than about 22 dB between 100 kHz and
-100 MHz, filter VDD ahead of Varsub.
+regulation, which the cancelled supply slopes lift to 49 to 66 dB at 1 kHz.
+At the decades from 100 kHz to 100 MHz it is 17 to 30 dB, except near 1 MHz,
+where it rises to 34 to 41 dB: there the ripple that passes the two-section
+gate filter cancels part of the ripple that reaches IOUT directly through the
+output cascodes' drain capacitance (figures from the CI run named in the table
+below). Do not count on the notch away from 1 MHz. If your load needs more
+than about 17 dB above 10 MHz, filter VDD ahead of Varsub.
 
 You can read the rejection at each decade and the TC at every corner below.
 The TC column is the box figure over -40 to 85 C at each corner's process
@@ -525,13 +525,14 @@ mismatch, and no rectification of fast ripple, so it will not show the
 aggressor deviation. Its ripple transfer is first-order. ``make
 model-spectrum`` compares it with the transistors from 10 Hz to 100 MHz at
 every corner and keeps the record in doc/model_spectrum.txt. Read it before
-you rely on the model's supply rejection. From 10 kHz to 100 kHz and from
-10 MHz to 100 MHz the two agree within about 2 dB at every corner. Near 1 MHz
-the transistors show 36 to 42 dB where the model shows 23 to 24 dB, because
-the model has neither the second filter section nor the output's direct path,
-whose partial cancellation makes the transistors' notch there. At 1 kHz at
-ss_cold the model shows 8 dB less rejection than the transistors (record of
-commit c7d487c). The model's error against
+you rely on the model's supply rejection. From 10 kHz to 100 kHz the two agree
+within about 3 dB at every corner. Near 1 MHz the transistors show 34 to
+44 dB where the model shows 27 to 28 dB, because the model has neither the
+second filter section nor the output's direct path, whose partial
+cancellation makes the transistors' notch there. From 10 MHz to 100 MHz the
+transistors show 17 to 26 dB against the model's 27 dB. At 1 kHz at ss_cold the model
+shows 8 dB more rejection than the transistors (record of commit cbca8a0).
+The model's error against
 the transistors over temperature and its own output current at typical are
 rows of the electrical characteristics table above.
 

@@ -1260,3 +1260,14 @@ Fault patch lost its heading
   new hunk over the file that the heading was read from, so the patch lost
   the lines that say it is a deliberate test bug, and signoff's faults check
   stopped on that. The heading was restored from the previous commit.
+
+Output cascodes doubled the iout junction
+  The 40/1 um output cascodes share one drain strip a side as before, but
+  at twice the width, so the iout junction to vdd_f doubled. The aggressor
+  deviation rose from 0.30 to 0.84% (main run on commit 889a09c) to 0.54 to
+  1.25% (main run on commit 127a3a9), against the specification's 5%, and
+  make aggressor-long on commit cbca8a0 reads the same figures over 14 us. The
+  supply rejection above 10 MHz fell to 17 to 22 dB (make model-spectrum
+  on commit cbca8a0), where the drain capacitance sets the floor. At 1 kHz the
+  rejection rose to 49 to 66 dB from about 40 dB, because the supply slope
+  is cancelled; ss_cold's 49 dB is short of the plan's 54.
