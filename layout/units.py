@@ -68,8 +68,8 @@ class Element:
     params: dict
 
 
-def read_subcircuit(path, cell):
-    """Instances of one subcircuit by name, each with its nets in order, its model and its parameters."""
+def netlist_lines(path):
+    """Lines of a SPICE file with comments dropped and continuations joined."""
     lines = []
     for raw in path.read_text().splitlines():
         line = raw.split("$")[0].rstrip()
@@ -77,6 +77,12 @@ def read_subcircuit(path, cell):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def read_subcircuit(path, cell):
+    """Instances of one subcircuit by name, each with its nets in order, its model and its parameters."""
+    lines = netlist_lines(path)
     elements, inside = {}, False
     for line in lines:
         words = line.split()
@@ -94,13 +100,7 @@ def read_subcircuit(path, cell):
 
 def subcircuit_ports(path, cell):
     """Ports of one subcircuit, in the order of its .subckt line."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
+    lines = netlist_lines(path)
     for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt" and words[1] == cell:
