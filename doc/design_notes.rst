@@ -444,7 +444,10 @@ leaves the kick branch only 292 mV, and the cascode gate bias units (84 and
 
 Line regulation was taken to the project's 0.2 %/V aim in four recorded
 attempts. The table gives the line bench's box figure at loads of 0.2 and
-1.0 V on the schematics. The DC figures of the extracted cells are the same,
+1.0 V on the schematics (attempt 1 with an ideal 30 kohm shift resistor in
+place of the poly strip). The last row is the committed design,
+whose output cascodes were widened after attempt 4 (see "Output cascodes
+squeezed their bias units"). The DC figures of the extracted cells are the same,
 because extraction adds capacitance only.
 
 ==================================  ===========  ===========  ===========  =============  ===============
@@ -455,6 +458,7 @@ As built (fourth release)           1.05 / 1.02  0.28 / 0.25  1.33 / 1.30  1.45 
 2. N cascode L = 3, cascoded bias   0.22 / 0.25  0.29 / 0.33  0.20 / 0.23  0.22 / 0.25    0.30 / 0.34
 3. Output cascodes L = 1            0.16 / 0.17  0.22 / 0.23  0.15 / 0.16  0.17 / 0.18    0.24 / 0.25
 4. Core B's cascode at 10/0.23 um   0.07 / 0.09  0.16 / 0.17  0.03 / 0.04  0.05 / 0.06    0.18 / 0.19
+Final, CI run of commit 8953bc2     0.08 / 0.09  0.16 / 0.17  0.03 / 0.04  0.05 / 0.06    0.18 / 0.19
 ==================================  ===========  ===========  ===========  =============  ===============
 
 Attempt 1 brought both cores' slopes (na and nb replicas) down to 0.06 to 0.08
@@ -1271,3 +1275,14 @@ Output cascodes doubled the iout junction
   on commit cbca8a0), where the drain capacitance sets the floor. At 1 kHz the
   rejection rose to 49 to 66 dB from about 40 dB, because the supply slope
   is cancelled; ss_cold's 49 dB is short of the plan's 54.
+
+Start-up at ss_cold took three times as long
+  startup_fast at ss_cold read 17.2 us in the CI run of commit 8953bc2,
+  against 6.5 us in the fourth release and the specification's 20 us. The
+  saved nodes of that run show core A running about 1 us after the ramp
+  ends, core B only on the start-up's second kick, about 4 us after it, and
+  the output then about 13 us later. A 2 pF kick capacitor in place of 1 pF
+  read 16.5 us (``signoff sim signoff/varsub.toml startup_fast --schematic``),
+  too little to take, so the start-up was left as it was. The enable
+  settling, where the cores start with the supply already up, reads 15.3 us
+  at ss_cold, as in the fourth release.

@@ -7,7 +7,7 @@ severity, the fix that the design took, and the test or run that covers it with
 that run's result. A second review of the plan added three more cases, listed
 after the first fifteen, and the review of the first release added DR16 to
 DR25. The review of the plan for the fourth to sixth releases added DR26 to
-DR31, listed last.
+DR31, and the review of the fourth release DR32 to DR35, listed last.
 
 Results are from the local run of ``signoff run signoff/varsub.toml`` on
 commit 2d7c326 (2026-12-25, five corners), which simulates varsub_cores and
@@ -328,7 +328,7 @@ Review of the first release
 Review of the plan for the fourth to sixth releases
 ---------------------------------------------------
 
-DR29 to DR31 belong to the fifth and sixth releases and are listed with the
+DR29 to DR31 belong to the releases after the fifth and are listed with the
 fix that the plan takes; they have no covering run yet.
 
 .. list-table::
@@ -396,19 +396,93 @@ fix that the plan takes; they have no covering run yet.
    * - DR29
      - No row judges the wiring between the drawn blocks.
      - Serious
-     - Planned for the fifth release: the main configuration lists the top
+     - Planned for the release that draws the whole macro: the main configuration lists the top
        cell with its layout, so every row runs on the whole extraction.
      - Planned: the psrr and aggressor rows on the whole extraction, and
        the extraction shift printed for the top.
    * - DR30
      - A 20 uA setting changes the filter of the 10 uA setting.
      - Minor
-     - Planned for the sixth release: 10 uA is the top setting, and the
+     - Planned for the release with the programmable range: 10 uA is the top setting, and the
        copy is split into finer units with the same total gate area.
      - Planned: the output block's tau_F at each code.
    * - DR31
      - The example settings need a decoder, which is logic.
      - Minor
-     - Planned for the sixth release: three pins, each switching one
+     - Planned for the release with the programmable range: three pins, each switching one
        binary-weighted group of copy units through its own inverter.
      - Planned: the range rows at every code.
+
+Review of the fourth release
+----------------------------
+
+DR32 to DR35 came from reading the fourth release (the CI run of commit
+451775e) against the plan's section "Fifth release: supply cancellation". Their
+results are from the CI run of commit 8953bc2 (``.ci/run`` on a clean clone
+with an empty HOME and only the system directories on PATH, 2026-12-25),
+except where another run is named. The headroom figures are from ``signoff
+sim signoff/varsub.toml headroom --schematic`` at ss_cold and ff_hot_lowvdd on
+commit 127a3a9 (at 1.57 V), which no row reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR32
+     - An m2 cascode alone leaves na and nb moving 0.4 to 0.9 %/V, because
+       c1 takes the whole supply change while p1 sits 49 mV above V_DSsat,
+       and the line row would read up to 2.01 %/V at ss_cold_highvdd.
+     - Serious
+     - The cascodes and the kick branch went in together. p1 and p2 are
+       twice as wide, and c1 and c2 (10/1 um) have their gates 0.14 V below
+       the mirror gate through a 30 kohm strip in the follower's sink path.
+       The cores are judged by slope_a and slope_b. Core B's cascode was
+       then shortened to 0.23 um, so its residual slope cancels what the N
+       copy and the output add (fourth attempt in the design notes).
+     - The project rows core_a_supply_slope and core_b_supply_slope
+       (0.3 %/V) are met at every corner: core A 0.060 to 0.080 %/V, core B
+       0.162 to 0.283 %/V (worst ff_hot_lowvdd). line_regulation reads 0.032
+       to 0.189 %/V over the corners and both loads (worst ss_cold_highvdd
+       at 1.0 V), under the specification's 2 %/V and the project row
+       line_regulation_aim (0.2 %/V). The four attempts and their figures at
+       every corner are in the design notes ("Supply cancellation").
+   * - DR33
+     - No gate bias of the plan fits the m2 cascode at ss_cold.
+     - Serious
+     - Each cascode sits in an isolated p-well tied to its source. Its gate
+       comes from a bias branch of one PMOS unit on the core's own mirror
+       gate into two core diode units, the upper one with body effect,
+       which puts the gate about 0.13 V above kick_a. A follower from vdd,
+       gated by kick_a, in a p-well of its own, lifts the gate while the
+       start-up injects, because the bias branch conducts only once the
+       core runs.
+     - The headroom bench at 1.57 V shows both ends of the window: at
+       ss_cold m2 keeps 184 mV (core A) and 241 mV (core B) and the
+       cascodes 209 and 282 mV; at ff_hot_lowvdd m2 keeps 138 and 215 mV
+       and the cascodes 434 and 510 mV. startup_fast is met at every corner
+       (at most 17.2 us at ss_cold), and the start-up benches save kick_a,
+       kick_b and both cascode gates. Before the follower, the cores stayed
+       at zero (design notes, "Cascode gate held the cores at zero").
+   * - DR34
+     - The N copy has no room for a regulated cascode.
+     - Minor
+     - No regulated cascode. The N cascode is 10/3 um within the headroom
+       left at x, and its bias is two core B units under cascodes on pcb.
+     - The headroom bench at ss_cold and 1.57 V: the N copy keeps 147 mV
+       and its cascode 128 mV. ns moves within 1 mV over the supply range
+       (psrr_paths' DC section prints each path's slope).
+   * - DR35
+     - The curvature match does not survive the cascode.
+     - Serious
+     - Re-centred twice with the final on-chip bias, by R_B's generic poly
+       segment (93.4 um to 40 um after the N cascode's bias moved to core B,
+       then to 20 um after the trim of core B's cascode).
+     - tc_all_corners and tc_typical_matched are met on the extraction:
+       22.8 ppm/C at tt (row 25) and at most 45.0 ppm/C at every corner
+       (row 50, worst ss_cold_highvdd). Iref over temperature spans 7.75 to
+       11.74 uA.

@@ -55,8 +55,9 @@ def write_startup(folder):
     supply = np.clip((time - 1 * US) / (10 * US), 0, 1) * 1.8
     iout = np.where(time < 11 * US, -50 * UA * (time < 4 * US), 9.6 * UA * (1 - np.exp(-(time - 11 * US) / US)))
     nodes = np.zeros_like(time)
-    write_record(folder / "startup_fast_nodes.dat", ["time", "supply", "kick_n", "na", "nb", "iout"],
-                 time, supply, nodes, nodes, nodes, iout)
+    write_record(folder / "startup_fast_nodes.dat",
+                 ["time", "supply", "kick_n", "na", "nb", "kick_a", "kick_b", "gate_a", "gate_b", "iout"],
+                 time, supply, nodes, nodes, nodes, nodes, nodes, nodes, nodes, iout)
 
 
 def write_aggressor(folder):

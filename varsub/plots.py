@@ -135,7 +135,8 @@ def plot_rejection(sources, out, run):
 def plot_startup(source, out, run):
     corner, folder = source
     path = folder / "startup_fast_nodes.dat"
-    time, supply, _, _, _, iout = read_record(path, ["time", "supply", "kick_n", "na", "nb", "iout"], "rising")
+    time, supply, _, _, _, _, _, _, _, iout = read_record(
+        path, ["time", "supply", "kick_n", "na", "nb", "kick_a", "kick_b", "gate_a", "gate_b", "iout"], "rising")
     start = time[np.flatnonzero(supply > 0.01 * supply.max())[0]]
     end = time[np.flatnonzero(supply >= 0.99 * supply.max())[0]]
     rise = (end - start) / 0.98
