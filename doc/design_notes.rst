@@ -1203,9 +1203,12 @@ DC start-up sweeps fell back again and could not see a failed start-up
   ss_cold_highvdd   11.930      2.5e-8        11.930        0                  none
   ================  ==========  ============  ============  =================  ================
 
-  signoff will go on noting the fallback at ss_cold. It sets HSPICE
-  compatibility for the SKY130 kit in every run, so the sweeps cannot be made
-  continuations from the deck.
+  signoff will go on noting such fallbacks. It sets HSPICE compatibility for
+  the SKY130 kit in every run, so the sweeps cannot be made continuations from
+  the deck. On the cores of the fifth release the fallbacks moved: the CI run
+  of commit d06baae logged three transient fallbacks at tt and one at
+  ss_cold_highvdd and none at the other corners, and the ramp from the zero
+  state ended within 2.2e-7 % of the up sweep at every corner.
 
 Cascode gate held the cores at zero
   With the m2 cascodes in, startup_fast read 0.85 nA at tt and 0.21 nA at
