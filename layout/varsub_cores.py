@@ -231,7 +231,7 @@ def draw_trunks(canvas, trunks, bottom_edge):
         if not trunks.reach[net]:
             raise SystemExit(f"the {net} trunk meets nothing")
         low, high = min(trunks.reach[net]), max(trunks.reach[net])
-        if net in PORTS and net not in RAILS.values():
+        if net in PORTS:
             units.run(canvas, "met3", x, bottom_edge + units.MET3_TRUNK // 2, x, high, units.MET3_TRUNK)
             canvas.label("met3", net, x, bottom_edge + 300)
         else:
@@ -559,6 +559,15 @@ def build():
 
     # Draw the trunks down to the bottom edge for the ports, and label the supplies on their rings at the edge
     draw_trunks(canvas, trunks, p_ring.outer.y1)
+
+    # Take vss up from the bottom ring on a short trunk beside vdd's, for the top cell
+    vss_x = trunks.x["vdd"] - 2 * units.TRUNK_PITCH
+    if any(abs(vss_x - trunks.x[net]) < units.TRUNK_PITCH for net in PORTS if net in trunks):
+        raise SystemExit("no free column for the vss stub")
+    ring_bottom = p_ring.sides["bottom"]
+    units.via(canvas, vss_x, ring_bottom.cy, "met1", "met3")
+    units.run(canvas, "met3", vss_x, ring_bottom.y1 + units.MET3_TRUNK // 2, vss_x, ring_bottom.cy + 1000, units.MET3_TRUNK)
+    canvas.label("met3", "vss", vss_x, ring_bottom.y1 + 300)
     canvas.label("met1", "vss", 0, p_ring.sides["bottom"].cy)
     canvas.label("met1", "vdd", n_ring.sides["right"].cx, n_ring.sides["right"].cy)
     if missing := [net for net in PORTS + PROBED if net not in trunks and net not in ("vdd", "vss")]:

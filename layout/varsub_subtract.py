@@ -370,6 +370,15 @@ def build():
     canvas.label("met1", "vss", 0, p_ring.sides["bottom"].cy)
     canvas.label("met1", "vdd", 0, n_ring.sides["top"].cy)
 
+    # Take both supplies to the top edge on trunks at the left, for the top cell
+    for net, side, x in (("vdd", n_ring.sides["top"], n_ring.inner.x1 + 2000),
+                         ("vss", p_ring.sides["top"], p_ring.inner.x1 + 4000)):
+        if any(abs(x - other) < 2 * units.TRUNK_PITCH for other in trunks.values()):
+            raise SystemExit(f"the {net} trunk meets another trunk")
+        units.via(canvas, x, side.cy, "met1", "met3")
+        units.run(canvas, "met3", x, side.cy, x, top_edge - units.MET3_TRUNK // 2, units.MET3_TRUNK)
+        canvas.label("met3", net, x, top_edge - 300)
+
     units.write_gds(layout, top, OUTPUT, ROOT)
 
 

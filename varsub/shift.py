@@ -1,7 +1,6 @@
-"""Shift of one figure between a schematic run and an extracted run of signoff sim."""
+"""Shift of one figure between a schematic run of signoff sim and runs with cells extracted."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -10,42 +9,57 @@ class ShiftError(Exception):
     """A log that does not give the figure once."""
 
 
-def read_figure(path, row, where):
-    """The value of one row at one place, from signoff's spec/values.csv."""
+def read_figure(path, bench, figure, where):
+    """The value of one figure at one place, from what signoff sim printed ("op tt vload=1.0: iref_ua=9.38, ...")."""
     if not path.is_file():
         raise ShiftError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value"} <= set(reader.fieldnames or []):
-            raise ShiftError(f"{path}: no row, where and value columns")
-        records = list(reader)
-    found = [record["value"] for record in records if record["row"] == row and record["where"] == where]
-    if len(found) != 1:
-        raise ShiftError(f"{path}: {len(found)} values of {row} at {where}, expected one")
+    head = f"{bench} {where}: "
+    lines = [line[len(head):] for line in path.read_text().splitlines() if line.startswith(head)]
+    if len(lines) != 1:
+        raise ShiftError(f"{path}: {len(lines)} lines of {bench} at {where}, expected one")
+    values = {}
+    for item in lines[0].split(", "):
+        name, sep, text = item.partition("=")
+        if not sep:
+            raise ShiftError(f"{path}: {item!r} is not name=value")
+        values[name] = text
+    if figure not in values:
+        raise ShiftError(f"{path}: {bench} at {where} prints no {figure}")
     try:
-        return float(found[0])
+        return float(values[figure])
     except ValueError:
-        raise ShiftError(f"{path}: {row} reads {found[0]!r}, not a number") from None
+        raise ShiftError(f"{path}: {figure} reads {values[figure]!r}, not a number") from None
+
+
+def labelled(text):
+    """A LABEL=PATH argument."""
+    label, sep, path = text.partition("=")
+    if not sep or not label.isidentifier() or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not LABEL=PATH")
+    return label, Path(path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m varsub.shift", description=__doc__)
-    parser.add_argument("schematic", type=Path, help="values.csv of a signoff sim run with --schematic")
-    parser.add_argument("extracted", type=Path, help="values.csv of a signoff sim run on the extracted netlists")
-    parser.add_argument("--row", default="iref_typical")
+    parser.add_argument("schematic", type=Path, help="what signoff sim printed on the schematics")
+    parser.add_argument("extracted", type=labelled, nargs="+",
+                        help="LABEL=what signoff sim printed with some or all cells extracted")
+    parser.add_argument("--bench", default="op")
+    parser.add_argument("--figure", default="iref_ua")
     parser.add_argument("--where", default="tt vload=1.0")
     args = parser.parse_args(argv)
     try:
-        before = read_figure(args.schematic, args.row, args.where)
-        after = read_figure(args.extracted, args.row, args.where)
+        before = read_figure(args.schematic, args.bench, args.figure, args.where)
         if before == 0:
-            raise ShiftError(f"{args.row} is zero on the schematic")
+            raise ShiftError(f"{args.figure} is zero on the schematic")
+        after = {label: read_figure(path, args.bench, args.figure, args.where) for label, path in args.extracted}
     except ShiftError as error:
         print(f"shift: {error}", file=sys.stderr)
         return 1
-    print(f"{args.row}_schematic = {before:.7g}")
-    print(f"{args.row}_extracted = {after:.7g}")
-    print(f"shift_pct = {(after - before) / before * 100:.4g}")
+    print(f"{args.figure}_schematic = {before:.7g}")
+    for label, value in after.items():
+        print(f"{args.figure}_{label} = {value:.7g}")
+        print(f"shift_{label}_pct = {(value - before) / before * 100:.4g}")
     return 0
 
 
