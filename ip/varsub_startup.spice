@@ -27,8 +27,4 @@ xreq_n kick_n s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 xkick_a kick_a kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA while kicking, lifts both diodes and the follower sink
 xkick_b kick_b kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw_s s vss 10f
-cw_kick_n kick_n vss 10f
-
 .ends varsub_startup
