@@ -1289,3 +1289,61 @@ Start-up at ss_cold took three times as long
   too little to take, so the start-up was left as it was. The enable
   settling, where the cores start with the supply already up, reads 15.3 us
   at ss_cold, as in the fourth release.
+
+Start-up layout
+---------------
+
+varsub_startup holds its NMOS devices in one row beside the 1 pF kick
+capacitor, inside a p-tap ring on vss. The two 20/4 um pull-downs stand at
+full height, and the small devices hang from the same top edge, so every
+source and drain strip reaches the row's met2 tracks across the pull-downs'
+tops. The PMOS devices sit inside an n-tap ring on vdd above it, in two rows
+that share one band of tracks. The first two 20 um pull-ups are placed below
+the band, and the third is placed above it with the request inverter, the
+enable inverter and both injectors. Each gate reaches a track of its own net
+in a band beside its row on a short met1 stub, so gate runs of different nets
+cannot meet. Every
+port is a met3 trunk that ends at the top edge, 2 um from the next, in the
+order vdd, vss, kick_a, kick_b, en_b, en, na, nb. The trunks that reach the
+NMOS row stand right of the capacitor, because its met3 bottom plate fills
+the left half. s and kick_n are labelled on their own trunks.
+
+The first ``signoff run signoff/varsub_startup.toml``, on the tree of commit
+d110e1f, passed, so no layout failure was met. Both DRC decks found no
+violation, LVS matched 13 devices and 8 ports, and the planted fault
+startup_kick_via was caught by LVS (14 nets in the layout against 13 in the
+schematic). The cell measures 45.91 x 43.66 um, 2004.2 um2. startup_block
+reads the idle current with both gates held by core units at 5 uA, and the
+kick current that both injectors source with na and nb low, which no row
+uses. Its figures in that run are:
+
+================  ============  ============
+Corner            idle_ua (uA)  kick_ua (uA)
+================  ============  ============
+tt                0.180         42.2
+ss_cold           0.104         23.1
+ff_hot            0.279         63.1
+ff_hot_lowvdd     0.134         28.7
+ss_cold_highvdd   0.261         59.7
+================  ============  ============
+
+The extraction puts 20 fF of wiring on s and 60 fF on kick_n, where the
+schematic carried 10 fF on each. The start-up benches of the main
+configuration were run on the tree of commit d110e1f with the start-up's
+extraction (``signoff sim signoff/varsub.toml BENCH --corner CORNER``, one
+corner a run). Before is a whole ``signoff run signoff/varsub.toml`` whose
+inputs equal the sources of commit d06baae, with the start-up still a
+schematic. The fallbacks are the transient operating points that the ngspice
+log reports.
+
+=====================================  ========  ==========  ==========
+Figure                                 Corner    Before      After
+=====================================  ========  ==========  ==========
+startup_fast settle_us                 ss_cold   17.249      16.836
+enable settle_us                       ss_cold   15.277      15.191
+startup_dc iref_up_ua                  tt        9.380263    9.380263
+startup_dc mismatch_pct                tt        2.5e-8      8.3e-8
+startup_dc iref_ramp_ua                tt        9.380263    9.380263
+startup_dc ramp_mismatch_pct           tt        1.1e-7      1.1e-8
+startup_dc fallbacks                   tt        3           2
+=====================================  ========  ==========  ==========
