@@ -9,7 +9,7 @@ vmeter_vdd vdd vdd_block 0
 xstartup vdd_block 0 vdd en_b na nb kick_a kick_b varsub_startup
 
 * injector drains held where the cores hold them
-* The levels are kick_a and kick_b at tt in the op bench.
+* The levels are those of the whole circuit's operating point at tt.
 vkick_a kick_a 0 1.157
 vkick_b kick_b 0 1.155
 
@@ -31,8 +31,8 @@ set num_threads=1
 save vmeter_vdd#branch vkick_a#branch vkick_b#branch
 
 * idle current with both cores running, from the end of a settled transient
-* An operating point that fails would silently turn into a transient one, so the
-* supply current is read after 60 us instead, when kick_n has long been charged.
+* A failed operating point would silently become a transient one, so the supply
+* current is averaged over 50 to 60 us of a run from zero, long after kick_n has charged.
 tran 50n 60u
 meas tran idle avg i(vmeter_vdd) from=50u to=60u
 let idle_ua = idle * 1e6
@@ -42,9 +42,9 @@ echo "idle_ua = $&idle_ua"
 alter itest_na dc = 0
 alter itest_nb dc = 0
 tran 50n 30u
-meas tran kick avg i(vkick_a) from=20u to=30u
-meas tran kick_b avg i(vkick_b) from=20u to=30u
-let kick_ua = (kick + kick_b) * 1e6
+meas tran inject_a avg i(vkick_a) from=20u to=30u
+meas tran inject_b avg i(vkick_b) from=20u to=30u
+let kick_ua = (inject_a + inject_b) * 1e6
 echo "kick_ua = $&kick_ua"
 .endc
 

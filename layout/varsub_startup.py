@@ -27,8 +27,8 @@ LOW_GATES = ["en_b"]
 PMOS_TRACKS = ["up1", "vdd", "up2", "en_b", "kick_n", "kick_a", "kick_b", "s"]
 HIGH_GATES = ["en_b", "s", "kick_n", "en"]
 
-# Trunk offsets in um from the first trunk right of the capacitor; ports keep 2 um between them, and only the
-# trunks at zero or right of it may reach down beside the plate
+# Trunk offsets in um from the first trunk right of the capacitor. The ports keep 2 um between them, and only the
+# trunks at zero or more may reach down beside the plate.
 TRUNKS = {"vdd": -7, "vss": -5, "kick_a": -3, "kick_b": -1, "kick_n": 0, "en_b": 1, "s": 2, "en": 3, "na": 5,
           "nb": 7}
 PORT_PITCH = 2000
