@@ -98,12 +98,4 @@ xc_cascode cascode vdd_f sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, small enou
 xoff_gate x en vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5 leaks only fA into x at ff_hot
 xoff_cascode cascode en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same length as the gate pull-up
 
-* Add estimated wire loads
-cwire_x x vss 30f
-cwire_gate out_gate vdd_f 20f
-cwire_cascode cascode vdd_f 20f
-cwire_diode diode_drain vdd_f 20f
-cwire_copy copy_drain vdd_f 20f
-cwire_iout iout vss 20f
-
 .ends varsub_output

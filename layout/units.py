@@ -335,6 +335,97 @@ def mos(canvas, kind, w, l, x, y, name="", gate="top", tie=None, reach=None):
                extent_of(shapes).moved(x, y))
 
 
+@dataclasses.dataclass
+class Fingers:
+    name: str
+    kind: str
+    w: int
+    l: int
+    x: int
+    y: int
+    gate_side: str
+    strips: list
+    gate: Box
+    bbox: Box
+
+    @property
+    def width(self):
+        return (len(self.strips)) * SD + (len(self.strips) - 1) * self.l
+
+
+def mos_fingers(canvas, kind, w, l, fingers, x, y, name="", gate="top", reach=None):
+    """nfet_01v8 or pfet_01v8 of several fingers of width w, whose diffusion starts at (x, y).
+
+    The strips alternate from the left, source first, so that two fingers share one drain strip. strips lists
+    ("s" or "d", box) left to right, each contacted up to met1 over the whole width, and one met1 pad joins the
+    gate heads at the top or bottom. reach is as in mos.
+    """
+    shapes = []
+
+    def add(layer, box):
+        shapes.append((layer, box))
+        return box
+
+    # Draw the diffusion and the gates with their heads
+    pitch = SD + l
+    diff = add("diff", Box(0, 0, fingers * pitch + SD, w))
+    add("nsdm" if kind == "nfet" else "psdm", diff.grown(IMPLANT))
+    head_width = max(l, LICON + 2 * 80)
+    pads, rows = [], []
+    cut_y = w + HEAD_CUT
+    for finger in range(fingers):
+        left = SD + finger * pitch
+        head_x = snap(left + l // 2 - head_width // 2)
+        head = add("poly", Box(head_x, w + HEAD_CUT - 80, head_x + head_width, w + HEAD_POLY))
+        add("poly", Box(left, -ENDCAP, left + l, w + HEAD_POLY))
+
+        # Contact each head up to met1
+        gate_cuts = [add("licon", Box(cx, cut_y, cx + LICON, cut_y + LICON)) for cx in cuts(head.x1, head.x2, LICON, LICON_SPACE, 50)]
+        cut_row = Box(gate_cuts[0].x1, cut_y, gate_cuts[-1].x2, cut_y + LICON)
+        rows.append(cut_row)
+        li_head = add("li", cut_row.grown(80))
+        mcon_xs = cuts(li_head.x1, li_head.x2, MCON, MCON_SPACE, 0)
+        for cx in mcon_xs:
+            add("mcon", Box(cx, cut_y, cx + MCON, cut_y + MCON))
+        pads.append(Box(mcon_xs[0] - 60, w + HEAD_PAD[0], mcon_xs[-1] + MCON + 60, w + HEAD_PAD[1]))
+
+    # Cover all the heads' cuts with one npc, since separate ones would stand too close
+    add("npc", extent_of([(None, row) for row in rows]).grown(100))
+    pad = extent_of([(None, box) for box in pads])
+    if pad.x2 - pad.x1 < 400:
+        pad = pad.grown(snap((400 - (pad.x2 - pad.x1)) // 2 + GRID - 1), 0)
+    add("met1", pad)
+
+    # Contact the strips
+    strips = []
+    for index in range(fingers + 1):
+        left = index * pitch
+        column = Box(left + 60, 0, left + 60 + LICON, w)
+        licons = [add("licon", Box(column.x1, cy, column.x2, cy + LICON)) for cy in cuts(0, w, LICON, LICON_SPACE, 60)]
+        li = add("li", Box(column.x1, licons[0].y1 - 80, column.x2, licons[-1].y2 + 80))
+        mcons = cuts(li.y1, li.y2, MCON, MCON_SPACE, 0)
+        for cy in mcons:
+            add("mcon", Box(column.x1, cy, column.x2, cy + MCON))
+        strips.append(("d" if index % 2 else "s", Box(left, mcons[0] - 60, left + SD, mcons[-1] + MCON + 60)))
+
+    # Flip the device for a gate below the diffusion
+    if gate == "bottom":
+        shapes = [(layer, box.flipped(w)) for layer, box in shapes]
+        strips = [(end, box.flipped(w)) for end, box in strips]
+        pad = pad.flipped(w)
+
+    # Stretch the strips over the reach
+    if reach:
+        low, high = reach[0] - y, reach[1] - y
+        strips = [(end, box.joined(Box(box.x1, min(low, box.y1), box.x2, max(high, box.y2)))) for end, box in strips]
+    shapes += [("met1", box) for _, box in strips]
+
+    for layer, box in shapes:
+        canvas.box(layer, box.moved(x, y))
+    return Fingers(name, kind, w, l, x, y, gate, [(end, box.moved(x, y)) for end, box in strips], pad.moved(x, y),
+                   extent_of(shapes).moved(x, y))
+
+
 # Taps and guard rings
 
 @dataclasses.dataclass
