@@ -307,16 +307,6 @@ def tie_dummies(canvas, dummies, ring):
             canvas.box("met1", Box(pad.cx - 150, min(pad.cy, edge.cy), pad.cx + 150, max(pad.cy, edge.cy)))
 
 
-def terminal_lanes(canvas, wires, tops, nets, first):
-    """Take the chain ends up from their pads to one lane each, from height first upward."""
-    for index, net in enumerate(sorted(nets, key=lambda net: tops[net].x1)):
-        pad, y = tops[net], first + index * LANE_PITCH
-        canvas.box("met1", Box(pad.cx - 150, pad.cy, pad.cx + 150, y))
-        units.via(canvas, pad.cx, y, "met1", "met2")
-        wires.lane(net, y, [pad.cx])
-    return first + len(nets) * LANE_PITCH
-
-
 def plate_stack(canvas, x, y):
     """A via stack from met1 up to met4, with a met3 pad large enough for met3's minimum area."""
     units.via(canvas, x, y, "met1", "met4")
@@ -385,17 +375,23 @@ def build():
         raise SystemExit(f"the PMOS bodies are on {sorted(wells)}, not on one well")
     well = wells.pop()
 
-    # Deal the mirror units into the two rows
+    # Deal the mirror units into the two rows, with as many dummies at each end as C_F and the cascode plate need
+    # to fit over the mirror
     pools = {"d": numbered(schematic, "xdiode"), "c": numbered(schematic, "xcopy")}
+    if len(LOWER_ORDER) != len(UPPER_ORDER) or any(len(pools[key]) != (LOWER_ORDER + UPPER_ORDER).count(key) for key in pools):
+        raise SystemExit(f"the row orders do not hold the schematic's {len(pools['d'])} diode and {len(pools['c'])} copy units")
     finger_width = max(schematic[name].w for pool in pools.values() for name in pool)
+    plates_width = sum(size(elements[name])[0] for name in ("xc_f", "xc_cascode")) + sum(FENCE) + 2 * FENCE_SHEET + 1000
+    pitch = unit_width(schematic[pools["d"][0]], finger_width) + UNIT_GAP
+    dummies = max(1, -(-(plates_width + UNIT_GAP - len(LOWER_ORDER) * pitch) // (2 * pitch)))
     rows = {}
     for name, order, block in (("lower", LOWER_ORDER, LOWER_BLOCK), ("upper", UPPER_ORDER, UPPER_BLOCK)):
         mirror = [schematic[pools[key].pop(0)] for key in order]
-        devices = [dummy_like(mirror[0], well, f"{name}_0"), *mirror, dummy_like(mirror[-1], well, f"{name}_1"),
-                   *(schematic[device] for device in block)]
+        ends = [[dummy_like(mirror[0 if side == "left" else -1], well, f"{name}_{side}_{index}") for index in range(dummies)]
+                for side in ("left", "right")]
+        devices = [*ends[0], *mirror, *ends[1], *(schematic[device] for device in block)]
         rows[name] = Row(name, devices, finger_width)
-    if left := [name for pool in pools.values() for name in pool]:
-        raise SystemExit(f"mirror units left out of the rows: {left}")
+    mirror_end = len(LOWER_ORDER) + 2 * dummies - 1
     rows["nmos"] = Row("nmos", [schematic[name] for name in NMOS_ROW], finger_width)
     placed = [device.name for row in rows.values() for device in row.devices if not device.dummy]
     if missing := sorted(set(schematic) - set(placed)):
@@ -456,10 +452,10 @@ def build():
     upper_base = tap_y + units.TAP_WIDTH + 700 + upper.extent("bottom")
     n_inner_top = upper_base + upper.height + upper.extent("top") + CLEARANCE
     rows_x = channel.x1 - CHANNEL_MARGIN - BLOCK_GAP - max(lower.width(), upper.width())
-    for row, order in ((lower, LOWER_ORDER), (upper, UPPER_ORDER)):
-        row.place(canvas, rows_x, lower_base if row is lower else upper_base, gaps=(len(order) + 1,))
+    for row in (lower, upper):
+        row.place(canvas, rows_x, lower_base if row is lower else upper_base, gaps=(mirror_end,))
     mirror_left = lower.units[0].bbox.x1
-    mirror_right = max(row.units[len(LOWER_ORDER) + 1].bbox.x2 for row in (lower, upper))
+    mirror_right = max(row.units[mirror_end].bbox.x2 for row in (lower, upper))
 
     # Join diode_drain and copy_drain of the two rows on short trunks between the mirror and the blocks
     for index, net in enumerate(("diode_drain", "copy_drain")):
@@ -495,7 +491,7 @@ def build():
 
     # Wire the rows: out_gate's lanes end at a jumper left of the mirror, and the x lane above reaches the filter
     gate_net, cascode_net, mid_net = (elements[name].nets[0] for name in ("xc_f", "xc_cascode", "xc_mid"))
-    x_net = next(net for net in gate_tops if net in wires.x)
+    x_net = next(net for net in gate_tops if net in PORTS)
     lower.wire(canvas, wires, ends={("top", gate_net): [jumper_x]})
     upper.wire(canvas, wires, ends={("bottom", gate_net): [jumper_x]}, pads={("top", x_net): [gate_tops[x_net]]})
     nmos.wire(canvas, wires)
@@ -576,14 +572,14 @@ def build():
     units.via(canvas, wires.x[well], right.top.cy, "met3", "met4")
     wires.touch(well, right.top.cy)
 
-    # Tie the bottom plates to the rings: the supply sheet and C_B to the bottom side, C_mid to the left side
+    # Tie the bottom plates to the rings: the supply sheet with C_B to the p-tap ring's bottom, C_mid to the n-tap
+    # ring's left side
     side = p_ring.sides["bottom"]
     canvas.box("met3", Box(sheet.cx - 1000, side.cy - 300, sheet.cx + 1000, sheet.y1))
     units.via(canvas, sheet.cx, side.cy, "met1", "met3")
-    for cap, ring in ((mid_cap, n_ring),):
-        side = ring.sides["left"]
-        canvas.box("met3", Box(side.cx - 300, cap.top.cy - 1000, cap.bottom.x1, cap.top.cy + 1000))
-        units.via(canvas, side.cx, cap.top.cy, "met1", "met3")
+    side = n_ring.sides["left"]
+    canvas.box("met3", Box(side.cx - 300, mid_cap.top.cy - 1000, mid_cap.bottom.x1, mid_cap.top.cy + 1000))
+    units.via(canvas, side.cx, mid_cap.top.cy, "met1", "met3")
 
     # Take the cascode plate's top to its trunk
     y = cascode_cap.top.cy
