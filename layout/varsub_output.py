@@ -33,7 +33,7 @@ CHANNEL = ["bias_drain", "cascode", "vdd_f", "x", None, "en", None, "na", None, 
            "iout"]
 SHIELDS = {4: "vdd_f", 16: "vss"}
 
-# Common-centroid order of the diode (d) and copy (c) units in the two mirror rows, a dummy at each end
+# Common-centroid order of the diode (d) and copy (c) units in the two mirror rows, between dummies
 LOWER_ORDER = "dccd" * 5
 UPPER_ORDER = "cddc" * 5
 
