@@ -496,15 +496,16 @@ def build():
     upper.wire(canvas, wires, ends={("bottom", gate_net): [jumper_x]}, pads={("top", x_net): [gate_tops[x_net]]})
     nmos.wire(canvas, wires)
 
-    # Run a well net shield under the lower row's out_gate lane, on the mirror's source strips, so that the lane's
-    # fringe ends on vdd_f, and tie the widened bottom plates of C_F and the cascode plate down to it beside the
-    # plates, the right one in a gap between units
-    y = lower.base + lower.height - 300
-    xs = [box.cx for unit in lower.units for net, box in unit.strips if net == well and box.y2 >= y + 235]
-    for x in xs:
-        units.via(canvas, x, y, "met1", "met2", pads=False)
+    # Run a well net shield under the top lanes of both rows (out_gate below, x above), on the mirror's source
+    # strips, so that the lanes' fringe ends on vdd_f, and tie the widened bottom plates of C_F and the cascode
+    # plate down to the lower one beside the plates, the right one in a gap between units
     left = gate_cap.top.x1 - FENCE_SHEET + 400
-    wires.lane(well, y, xs + [left - 250], trunk=False)
+    for row in (upper, lower):
+        y = row.base + row.height - 300
+        xs = [box.cx for unit in row.units for net, box in unit.strips if net == well and box.y2 >= y + 235]
+        for x in xs:
+            units.via(canvas, x, y, "met1", "met2", pads=False)
+        wires.lane(well, y, xs + [left - 250], trunk=False)
     strips = sorted((box for unit in lower.units for _, box in unit.strips), key=lambda box: box.x1)
     gaps = [(low.x2 + high.x1) // 2 for low, high in zip(strips, strips[1:]) if high.x1 - low.x2 >= 450]
     right = min((gap for gap in gaps if gap > cascode_cap.top.x2 + 300), default=None)
