@@ -1289,3 +1289,128 @@ Start-up at ss_cold took three times as long
   too little to take, so the start-up was left as it was. The enable
   settling, where the cores start with the supply already up, reads 15.3 us
   at ss_cold, as in the fourth release.
+
+Output layout
+-------------
+
+varsub_output is drawn by ``layout/varsub_output.py`` from the unit devices of
+``layout/units.py``, with every size read from the schematic. The twenty diode
+and twenty copy units (W/L 20/2) form two rows in common centroid, dccd over
+cddc, between dummies, in the n-well on vdd_f with an n-tap strip between the
+rows. The four output cascodes (W/L 40/1) sit beside the upper row, each drawn
+as two 20 um fingers around one shared drain strip. Magic extracts 2.9 um2 of
+drain and 5.8 um2 of source a finger, which is the 5.8 um2 and 11.6 um2 of the
+schematic, so the iout junction is as simulated before. The bias PMOS and the
+gate pull-up sit beside the lower row. R_F's eight strips stand in the n-well
+at the left end of the mirror under C_mid, and C_F and the cascode plate lie
+over the mirror, so the three plates whose bottom plate is vdd_f cover only
+vdd_f's own nets and the gates that the schematic already ties to vdd_f. The
+four supply filter plates and C_B, whose bottom plates are vss, lie over the
+bare substrate and the na filter inside the p-tap ring below. Every port leaves
+the top edge on a met3 trunk in a channel at the right, two pitches from the
+next port.
+
+The cell is 162.30 x 160.04 um and 25975 um2 (``signoff run
+signoff/varsub_output.toml`` on commit 5cd4826, which ended SIGNOFF PASS with
+zero DRC errors in both decks and an LVS match). Its row, the output gain at
+the corner's temperature, reads 0.99997 to 1.0001 at the five corners, and
+tau_F reads 1.33 to 2.09 us against 1.26 to 1.99 us on the schematic without
+its estimated wire loads.
+
+The failures met while drawing it:
+
+Two-finger cascodes broke npc.2
+  Each finger's gate head had its own NPC, 0.24 um from the next one against
+  0.27 um. One NPC now covers the heads of all fingers.
+
+Via stacks to C_mid and C_B broke met3.6
+  The met3 pads of the stacks from the filter ends up to the top plates were
+  0.14 um2. A 0.6 um met3 pad now gives the minimum area.
+
+Jumper and bias trunk too close to the plates
+  The out_gate jumper stood 1.16 um from C_F's bottom plate, against 1.2 um
+  (capm.2b_a) and Magic's 1.34 um from the plate (capm.11). The na_b trunk met
+  only its own lane, so it was a 0.4 um square (met3.6). The jumper now stands
+  at least 1.8 um from every plate and 1.6 um from their met3, and na_b runs
+  on its lane straight to the bias units' gates, labelled on met1 at the
+  filter end.
+
+Fences broke via3.2 and lost their bottom plates
+  The first met4 rings around the top plates had overlapping vias at their
+  corners, and dropping the met3 bar to C_mid left the bottom plates of C_F and
+  the cascode plate on a net of their own (17 layout nets against 16). The
+  ring corners now carry no vias, and two via2s beside the plates tie the
+  widened bottom plates down to the vdd_f shield under the lower row. The
+  first of them landed on a via1 and broke Magic's via2.4a, so the left one
+  now sits on the shield's own extension and the right one in a gap between
+  units.
+
+C_B's ring too close to its neighbours
+  The widened met3 under C_B's ring stood 0.3 um from the bias_drain trunk and
+  its met4 0.3 um from a supply plate's top, against 0.4 um beside metal
+  wider than 3 um (m3.3cd, m4.5ab), and 1.2 um from the supply plates against
+  Magic's 1.34 um. The column now stands 2 um from the channel and 3.5 um from
+  the supply plates.
+
+Supply rejection at 1 MHz fell with the drawing
+  The first drawing read 26.2 dB at ss_cold (``signoff sim
+  signoff/varsub.toml psrr --corner ss_cold``), against 33.9 dB in the CI run
+  of commit d06baae. The deck of that run folder, run again by hand with the
+  output block's parasitic capacitances taken out, read 34.1 dB, so the
+  extracted devices and junctions were not the cause. Taking the capacitances
+  out pair by pair showed that out_gate's coupling to nets other than vdd_f
+  cost 4 dB, 4.2 fF to vss alone 2.2 dB, and the wiring of iout and of the
+  cascode node about 2 dB more. 1 MHz lies in the notch where the gate path
+  cancels the direct path, so femtofarads move it by decibels. Magic sends the
+  fringe of a wire or a MIM top plate edge that has no neighbour on its own
+  layer to the substrate, even over the n-well (in a test cell, a lone
+  35 x 35 um plate's top plate got 2.1 fF to the substrate), so the drawing
+  now gives each sensitive run a neighbour on a quiet net:
+
+  - out_gate stays between the two rows, where its two lanes face each other,
+    a vdd_f met2 run under each row's top lanes covers their outer sides, and
+    a met3 jumper between the bottom plates of C_mid and C_F joins the lanes
+    to R_F and C_F, with no trunk and no long strap;
+  - met4 rings on the bottom plate's net surround the top plates of C_F, the
+    cascode plate and C_B;
+  - in the channel, x stands between vdd_f and a vdd_f shield trunk, iout at
+    the end between two vss trunks with a vss run over its track, and the na
+    filter sits beside the channel, so that na and na_b run short;
+  - alternate units are mirrored, so that neighbours face drain to drain and
+    source to source.
+
+  out_gate now has 1.0 fF to vss and none to vdd, filter_mid 1.2 fF to vss,
+  and x 4.1 fF to vss against the 30 fF that the schematic's estimate put
+  there. The rejection now reads as below, against 33.9 to 41.3 dB in the CI
+  run of commit d06baae.
+
+  ================  ===========================
+  Corner            Rejection at 1 MHz (dB)
+  ================  ===========================
+  tt                32.8
+  ss_cold           29.8
+  ff_hot            32.3
+  ff_hot_lowvdd     34.2
+  ss_cold_highvdd   31.0
+  ================  ===========================
+
+  These come from ``signoff sim signoff/varsub.toml psrr`` on commit
+  5cd4826, with varsub_cores, varsub_subtract and varsub_output extracted
+  and varsub_startup still a schematic. The stretch row
+  supply_rejection is missed at ss_cold by 0.2 dB. What is left comes from
+  the unit devices themselves, which the schematic does not carry: the gate
+  to drain strip coupling of the copy units (out_gate to copy_drain, 30.5 fF),
+  the cascodes' gates to their shared drain (cascode to iout, 4.5 fF), the
+  twenty copy gate heads' 0.76 fF to the substrate, and the part of R_F's
+  strip capacitance that Magic sends to the substrate. With only those
+  couplings in the ss_cold deck it reads 30.4 dB. A C_F of 45 x 45 um in place
+  of 35 x 35 um raised the same deck only from 29.8 to 30.2 dB, so the margin
+  needs a change in the circuit, not in the drawing.
+
+Enable settling slowed by 0.6 us
+  The enable bench reads 15.9 us at ss_cold and 12.4 us at tt on commit
+  5cd4826, against 15.3 us at ss_cold in the CI run of commit d06baae. R_F's
+  strips and the gate wiring add capacitance to vdd_f along the filter, which
+  lengthens tau_F by about 4% (1.97 against 1.89 us at ss_cold in
+  output_block). The row's limit is 20 us. The temperature coefficient reads
+  22.8 ppm/C at tt and 27.3 and 27.4 ppm/C at ss_cold, as in that CI run.
