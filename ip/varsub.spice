@@ -11,11 +11,4 @@ xstartup VDD VSS EN en_b na nb kick_a kick_b varsub_startup
 xsubtract VDD VSS en_b pa na pb x pcb varsub_subtract
 xoutput VDD VSS EN en_b na x IOUT varsub_output
 
-* wire loads between blocks
-cw_na na VSS 40f
-cw_pa pa VDD 30f
-cw_pb pb VDD 40f
-cw_x x VSS 40f
-cw_en_b en_b VSS 20f
-
 .ends varsub

@@ -1,8 +1,10 @@
 # Layout
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/varsub_*.py))
-LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+LEAF_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/varsub_*.py))
+LEAF_GDS := $(LEAF_CELLS:%=build/gds/%.gds)
+TOP_GDS := build/gds/varsub.gds
+LAYOUT_GDS := $(LEAF_GDS) $(TOP_GDS)
 
 # Keep the including Makefile's default goal
 layout_default_goal := $(.DEFAULT_GOAL)
@@ -13,5 +15,8 @@ layout: $(LAYOUT_GDS)
 
 build/gds/%.gds: layout/%.py layout/units.py ip/%.spice
 	$(PYTHON_EXE) $<
+
+# The top cell places the leaf cells as drawn
+$(TOP_GDS): $(LEAF_GDS)
 
 .DEFAULT_GOAL := $(layout_default_goal)

@@ -8,6 +8,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH_PX = 900
+NOTE_LAYER = (255, 0)
+PIN_STAGGER = 16000
 
 
 def main(argv=None):
@@ -34,6 +36,38 @@ def main(argv=None):
         view.set_config("grid-visible", "false")
         view.set_config("text-visible", "true")
         view.load_layout(str(path))
+
+        # Write the block names and the top cell's own labels as shapes on a layer of their own, so that
+        # they scale with the picture
+        shown = view.cellview(0).layout()
+        note = shown.layer(*NOTE_LAYER)
+        shown_top = shown.top_cell()
+        glyphs = db.TextGenerator.default_generator()
+        names = [(instance.cell.name, instance.bbox().center(), max(4.0, instance.bbox().width() * shown.dbu / 14), True)
+                 for instance in shown_top.each_inst()]
+        # Name the pins, the top cell's own labels within 3 um of its edge
+        edge = shown_top.bbox().enlarged(-3000, -3000)
+        if names:
+            for index in shown.layer_indexes():
+                for shape in shown_top.shapes(index).each():
+                    if shape.is_text() and not edge.contains(db.Point(shape.text.x, shape.text.y)):
+                        names.append((shape.text.string, db.Point(shape.text.x, shape.text.y), 4.0, False))
+        # Stagger the pin names, whose tracks may be closer than a line of text
+        pins = 0
+        for name, at, size, centred in names:
+            region = glyphs.text(name, shown.dbu, size)
+            extent = region.bbox()
+            if centred:
+                left = at.x - extent.width() // 2
+            else:
+                left = at.x + 500 + pins * PIN_STAGGER
+                pins += 1
+            shown_top.shapes(note).insert(region.moved(left - extent.left, at.y - extent.center().y))
+        view.add_missing_layers()
+        for layer in view.each_layer():
+            if (layer.source_layer, layer.source_datatype) == NOTE_LAYER:
+                layer.fill_color = layer.frame_color = 0x000000
+                layer.dither_pattern = 0
         view.max_hier()
         view.zoom_fit()
         target = args.out / f"layout_{top.name}.png"
