@@ -1472,3 +1472,72 @@ Enable settling slowed by 0.6 us
   lengthens tau_F by about 4% (1.97 against 1.89 us at ss_cold in
   output_block). The row's limit is 20 us. The temperature coefficient reads
   22.8 ppm/C at tt and 27.3 and 27.4 ppm/C at ss_cold, as in that CI run.
+
+Top cell
+--------
+
+The top cell varsub is drawn by ``layout/varsub.py``, which reads the four
+leaf GDS files and places them about one routing channel. varsub_cores sits
+above the channel with its ports on its bottom edge, and the other three sit
+below it with their ports on their top edges: varsub_output at the left,
+varsub_subtract under the middle of the cores' ports, so that N and M span only
+the channel, and varsub_startup at the right. Each port of a leaf is a met3
+trunk that ends at the leaf's facing edge, vdd and vss included (the cores and
+the subtraction gained those two trunks for this). In the channel every net has
+one horizontal met2 track, and a met3 stub joins each port to its track with a
+via. A stub from above and one from below on different nets must not overlap,
+so the script orders the tracks from the stubs' positions and nudges each
+lower cell sideways in 0.5 um steps until the preferred order holds. VDD, VSS,
+EN and IOUT are pins on met2 at the left edge.
+
+The order keeps each net beside the rail that its devices are tied to: EN and
+VDD at the top, then pa, pb and pcb (PMOS gates), then kick_a, kick_b, en_b and
+x, then na and nb (NMOS gates), IOUT and VSS at the bottom. varsub_output is
+mirrored, so that iout is its leftmost port and IOUT reaches the left edge
+without crossing another stub.
+
+The failures met while drawing it:
+
+The cores' vss stub broke met3.6
+  The first vss stub from the cores' bottom ring to the edge was 0.3 um long
+  (0.12 um2 of met3). It now runs 1 um up the free column beside vdd's trunk.
+
+IOUT picked up 2 fF from EN and VDD
+  With the output at the left and its iout port at the right end of its
+  channel, IOUT's track ran over the output's other stubs on its way to the
+  pin. The whole extraction gave IOUT 2.07 fF to EN and 0.22 fF to VDD, and
+  with the track moved beside VSS, 1.19 fF to VDD. EN is tied to VDD in every
+  bench, so at 100 MHz this alone reads about 15 dB of rejection (16.9 dB
+  at ss_cold, ``signoff sim signoff/varsub.toml psrr --corner ss_cold``),
+  against 30.9 dB with the top cell as a schematic. Mirroring the output cell
+  took IOUT's coupling to EN and VDD down to 0.06 and 0.10 fF
+  (``signoff extract signoff/varsub_top.toml varsub``).
+
+Supply rejection at 1 MHz down to 30.0 dB on the whole extraction
+  With the output block as drawn above, the whole extraction read 30.004 dB
+  at ss_cold (``signoff sim signoff/varsub.toml psrr`` on commit 3c9e4bc),
+  on the stretch row's 30 dB. The psrr deck of that run folder, run again by
+  hand with one plate of the output block changed at a time, read:
+
+  ===========================================  ================
+  Change at ss_cold                            1 MHz (dB)
+  ===========================================  ================
+  none                                         30.00
+  C_F 45 x 45 um                               30.39
+  C_mid 45 x 45 um                             29.62
+  cascode plate 30 x 30 um                     30.83
+  C_B 45 x 45 um                               31.00
+  xr_s 12 um long                              29.86
+  cascode plate 35 x 35 um, C_B 45 x 45 um     32.41
+  cascode plate 35 x 35 um, C_B 50 x 50 um     32.69
+  ===========================================  ================
+
+  The cascode node is what is left: its bias units carry na_b's residue and
+  its plate holds it to vdd_f, and the cascodes hand it to copy_drain and, by
+  their gate to drain coupling, to iout. The cascode plate is now 35 x 35 um
+  (about 2.5 pF) and C_B 45 x 45 um (about 4 pF). A 50 x 50 um C_B did not
+  fit beside the supply plates, and the drawing's first try at the larger
+  cascode plate found no gap between the units past the plate's edge for its
+  bottom plate's via. The plate now slides right to the next gap, and a met4
+  bridge on vdd_f closes the space that this leaves between the two plates'
+  fences (met4.2).

@@ -82,14 +82,14 @@ xr_b5 bias_filter4 bias_filter5 vss sky130_fd_pr__res_high_po w=0.35 l=30
 xr_b6 bias_filter5 bias_filter6 vss sky130_fd_pr__res_high_po w=0.35 l=30
 xr_b7 bias_filter6 bias_filter7 vss sky130_fd_pr__res_high_po w=0.35 l=30
 xr_b8 bias_filter7 na_b vss sky130_fd_pr__res_high_po w=0.35 l=30
-xc_b na_b vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF to vss, so na_b stays quiet against the units' sources
+xc_b na_b vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF to vss, so na_b stays quiet against the units' sources; at 2.5 pF the extracted block missed 30 dB at 1 MHz at ss_cold
 
 xbias_top bias_mid cascode vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode half of the self-cascode, leaves the mirror units and the bias units each over 110 mV above V_dsat at ss_cold and 1.57 V
 xbias_cascode bias_drain cascode bias_mid vdd_f sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a quarter of the copy cascodes at a quarter of their current
 xbias_switch bias_drain en cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sits in the diode drain, so its drop does not reach the cascode bias
 xbias_unit1 cascode na_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two core units, 2.5 uA of bias
 xbias_unit2 cascode na_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc_cascode cascode vdd_f sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, small enough for 2.5 uA to bring the node down before x loses its diode at power-up
+xc_cascode cascode vdd_f sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF holds the cascode node to vdd_f at 1 MHz, and 2.5 uA still brings it down within about 1 us at power-up
 
 * Hold the output off while en is low
 * The gate pull-up sits on the x side of R_F, so its off leakage never reaches out_gate.

@@ -477,7 +477,17 @@ def build():
     gate_size, cascode_size = size(elements["xc_f"]), size(elements["xc_cascode"])
     plate_bottom = lower_base + 1500
     gate_cap = units.mim_cap(canvas, *gate_size, mirror_left + 500, plate_bottom)
-    cascode_cap = units.mim_cap(canvas, *cascode_size, gate_cap.top.x2 + FENCE[0] + FENCE[1], plate_bottom)
+
+    # Slide the cascode plate right until a gap between the lower row's strips lies just past its right edge,
+    # where its bottom plate's via goes down
+    strips = sorted((box for unit in lower.units for _, box in unit.strips), key=lambda box: box.x1)
+    gaps = [(low.x2 + high.x1) // 2 for low, high in zip(strips, strips[1:]) if high.x1 - low.x2 >= 450]
+    cascode_x = gate_cap.top.x2 + FENCE[0] + FENCE[1]
+    gap = min((gap for gap in gaps if gap > cascode_x + cascode_size[0] + 300), default=None)
+    if gap is None:
+        raise SystemExit("no gap between units right of the cascode plate")
+    cascode_x = max(cascode_x, units.snap(gap - cascode_size[0] - 700))
+    cascode_cap = units.mim_cap(canvas, *cascode_size, cascode_x, plate_bottom)
     if cascode_cap.bottom.x2 + FENCE_SHEET > mirror_right - 300:
         raise SystemExit("the plates overhang the mirror")
 
@@ -506,8 +516,6 @@ def build():
         for x in xs:
             units.via(canvas, x, y, "met1", "met2", pads=False)
         wires.lane(well, y, xs + [left - 250], trunk=False)
-    strips = sorted((box for unit in lower.units for _, box in unit.strips), key=lambda box: box.x1)
-    gaps = [(low.x2 + high.x1) // 2 for low, high in zip(strips, strips[1:]) if high.x1 - low.x2 >= 450]
     right = min((gap for gap in gaps if gap > cascode_cap.top.x2 + 300), default=None)
     if right is None or right > cascode_cap.top.x2 + FENCE_SHEET - 400:
         raise SystemExit("no gap between units beside the cascode plate for its bottom plate's via")
@@ -529,6 +537,10 @@ def build():
     canvas.label("met3", gate_net, jumper_x, middle)
     fence(canvas, gate_cap, [("left", middle)])
     fence(canvas, cascode_cap, [("right", cascode_cap.top.cy)])
+
+    # Close the gap between the two fences, both on the well net, that sliding the cascode plate leaves
+    facing = (max(gate_cap.top.y1, cascode_cap.top.y1) - FENCE[1], min(gate_cap.top.y2, cascode_cap.top.y2) + FENCE[1])
+    canvas.box("met4", Box(gate_cap.top.x2 + FENCE[0], facing[0], cascode_cap.top.x1 - FENCE[0], facing[1]))
 
     # Take filter_mid down to C_mid
     pad = gate_tops[mid_net]

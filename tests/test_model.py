@@ -341,3 +341,24 @@ let iref = i(vload)
 echo "iref = $&iref"
 .endc""")
     assert abs(values["iref"]) < 1e-12
+
+
+# Top level of the command benches' decks
+
+def test_top_level_comes_from_the_schematic_over_leaf_netlists(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "varsub.spice").write_text(".include varsub_cores.spice\n.subckt varsub VDD VSS EN IOUT\n"
+                                                  "xcores VDD VSS varsub_cores\n.ends varsub\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt varsub_cores vdd vss\n.ends varsub_cores\n")
+    top = model.top_level(tmp_path, netlist)
+    assert ".subckt varsub VDD VSS EN IOUT" in top
+    assert ".include" not in top
+
+
+def test_top_level_is_left_to_a_drawn_top_cell(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "varsub.spice").write_text(".subckt varsub VDD VSS EN IOUT\n.ends varsub\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt varsub_cores vdd vss\n.ends varsub_cores\n.subckt varsub VDD VSS EN IOUT\n.ends varsub\n")
+    assert model.top_level(tmp_path, netlist) == ""

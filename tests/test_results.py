@@ -130,6 +130,28 @@ def test_all_drawn_names_no_schematic(tmp_path):
     assert results.read_netlists(config) == "extracted a, b"
 
 
+def write_schematics(root):
+    (root / "ip").mkdir()
+    (root / "ip" / "top.spice").write_text(".include a.spice\n.subckt top VDD VSS\nxa VDD VSS a\n.ends top\n")
+    (root / "ip" / "a.spice").write_text(".subckt a vdd vss\nxm vdd vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends a\n")
+
+
+def test_drawn_top_names_its_whole_extraction(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    write_schematics(tmp_path)
+    config = make_config(tmp_path / "signoff", '[library]\ncells = ["a", "top"]\nschematic = "ip/{cell}.spice"\n'
+                                               'layout = "build/gds/{cell}.gds"\n')
+    assert results.read_netlists(config) == "whole extraction of top"
+
+
+def test_missing_schematic_of_drawn_cell_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = make_config(tmp_path / "signoff", '[library]\ncells = ["a"]\nschematic = "ip/{cell}.spice"\n'
+                                               'layout = "build/gds/{cell}.gds"\n')
+    with pytest.raises(results.ResultsError, match="no such file, the schematic of a"):
+        results.read_netlists(config)
+
+
 def test_unmeasured_row_names_no_netlist():
     lines = [results.HEADER, "|---|---|---|---|---|---|---|---|",
              "| Model | at most 2 |  | % |  |  |  | not measured |", ROW]

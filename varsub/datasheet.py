@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from varsub import sections
+from varsub.results import ResultsError, whole_cells
 from varsub.measure import MeasureError, naming, read_table
 
 BEGIN = ".. characteristics: begin"
@@ -59,7 +60,12 @@ def drawn_cells(config):
         if not isinstance(name, str) or not name:
             raise DatasheetError(f"{config}: a [[cell]] has no name")
         layouts[name] = entry.get("layout", layouts.get(name, library.get("layout", "")))
-    return [cell for cell, layout in layouts.items() if layout]
+    drawn = [cell for cell, layout in layouts.items() if layout]
+    try:
+        whole = whole_cells(config, library.get("schematic"), cells, drawn)
+    except ResultsError as error:
+        raise DatasheetError(str(error)) from None
+    return [f"the whole {cell}" for cell in whole] or drawn
 
 
 def read_entries(config, key):

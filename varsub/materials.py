@@ -35,8 +35,11 @@ def set_sheet(text, name, value):
     return result
 
 
-def top_level(root):
-    """The top-level subcircuit without its includes; the cells come from signoff's netlist."""
+def top_level(root, netlist):
+    """The top-level subcircuit without its includes; the cells come from signoff's netlist. When that
+    netlist holds the drawn top cell's extraction, it is the top level, and nothing is added."""
+    if re.search(r"^\.subckt\s+varsub\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
+        return ""
     lines = (root / "ip" / "varsub.spice").read_text().splitlines()
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
@@ -93,7 +96,7 @@ def main():
         fail(f"expected one resistor parameter include in {header_path}, found {len(includes)}")
     param_path = Path(includes[0])
     param_line = next(line for line in header_text.splitlines() if line.strip().endswith(includes[0]))
-    top = top_level(Path.cwd())
+    top = top_level(Path.cwd(), netlist)
     for label in CASES:
         iref = run_case(label, header_text, param_line, param_path, folder, netlist, top, vload)
         print(f"iref_{label}_ua = {iref:.6g}")

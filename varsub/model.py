@@ -338,7 +338,7 @@ def run_bench(args):
     vload = args.vload if args.vload is not None else float(os.environ.get("SIGNOFF_VLOAD", DEFAULT_VLOAD))
     spectrum = args.spectrum or float(os.environ.get("SIGNOFF_SPECTRUM", "0")) != 0
     root = Path.cwd()
-    top = top_level(root)
+    top = top_level(root, netlist)
 
     # Run the block benches and fit the parameters
     blocks = {block: run_block(folder, block, header, netlist, top, vload, root) for block in BLOCKS}

@@ -40,6 +40,22 @@ def read_run(folder):
     return verdict, lines
 
 
+def whole_cells(config, schematic, cells, drawn):
+    """Drawn cells whose schematic instantiates another listed cell. signoff extracts such a cell flat,
+    with the cells inside it, so their own layouts reach no bench that instantiates it."""
+    if not schematic:
+        return []
+    whole = []
+    for cell in drawn:
+        path = config.parent.parent / schematic.replace("{cell}", cell)
+        if not path.is_file():
+            raise ResultsError(f"{path}: no such file, the schematic of {cell}")
+        models = {line.split()[-1] for line in path.read_text().splitlines() if line[:1].lower() == "x" and "=" not in line}
+        if models & (set(cells) - {cell}):
+            whole.append(cell)
+    return whole
+
+
 def read_netlists(path):
     """Drawn and schematic cells of a configuration, by its [library] and [[cell]] layout keys."""
     if not path.is_file():
@@ -59,6 +75,9 @@ def read_netlists(path):
         layouts[entry["name"]] = entry.get("layout", layouts[entry["name"]])
     drawn = [cell for cell in cells if layouts[cell]]
     plain = [cell for cell in cells if not layouts[cell]]
+    whole = whole_cells(path, library.get("schematic"), cells, drawn)
+    if whole:
+        return f"whole extraction of {', '.join(whole)}"
     parts = [f"extracted {', '.join(drawn)}" if drawn else "", f"schematic {', '.join(plain)}" if plain else ""]
     return "; ".join(part for part in parts if part)
 
