@@ -90,11 +90,13 @@ Each row of the table is one row of the specification or of the project's
 own sign-off configuration. Min and Max are taken over the five corners and,
 where the row names them, both load voltages (0.2 and 1.0 V) or the whole
 temperature range. Typ is the tt value, once for each load voltage where the
-row has two. The Source column says what was simulated. It names the cells that were
-extracted from their layouts (capacitance only); every other cell ran as a
-schematic with junction areas and estimated wire loads. Model means the
-Verilog-A model. The Status column
-is the sign-off tool's own verdict for the row.
+row has two. The Source column says what was simulated. Every row ran on
+the extraction of the whole macro (capacitance only), with the real wiring
+between the blocks, except the leaf blocks' own rows, which ran on each
+block's extraction alone. Model means the Verilog-A model. The Status column
+is the sign-off tool's own verdict for the row. It reads "on the schematic"
+for the two aggressor rows, because their bench's buffer bank is made of the
+PDK's standard cells, which are simulated from their SPICE netlists.
 
 .. characteristics: begin
 
@@ -563,24 +565,48 @@ rows of the electrical characteristics table above.
 Layout
 ------
 
-varsub_cores and varsub_subtract are drawn, with common-centroid mirrors,
-interdigitated resistors, dummies and guard rings. varsub_subtract carries
-the strips of its copy-gate filters in a row under its NMOS rows. varsub_startup and
-varsub_output are still schematics, so the characteristics above simulate
-them as schematics. Area is reported only.
+The whole macro is drawn, 334.31 x 316.42 um (105782 um2 of bounding box,
+69% of it covered by the four blocks). varsub_cores sits at the top. A
+routing channel of met2 tracks runs under it, and varsub_output, varsub_subtract
+and varsub_startup sit below the channel, left to right. The subtraction sits
+against the cores, so that the N and M ratios span only the channel. Inside the
+blocks the mirrors are common-centroid arrays with dummies, the resistors are
+interdigitated, and every block has guard rings. The macro uses li and met1 to
+met4, with MIM capacitors between met3 and met4, and has no keep-out of its
+own beyond its bounding box.
+
+The pins are on met2 at the left edge. Their heights are measured from the
+macro's bottom edge, and each pin reaches 2 um into the macro.
+
+========  ====================  ===========
+Pin       Height (um)           Width (um)
+========  ====================  ===========
+EN        170.15 to 170.45      0.30
+VDD       168.85 to 169.85      1.00
+IOUT      162.85 to 163.15      0.30
+VSS       161.55 to 162.55      1.00
+========  ====================  ===========
 
 ===============  ===================  ===========
 Cell             Size (um)            Area (um2)
 ===============  ===================  ===========
 varsub_cores     236.72 x 144.47      34201
 varsub_subtract  105.60 x 87.69       9259.5
+varsub_startup   45.91 x 43.66        2004.2
+varsub_output    172.30 x 160.04      27576
+varsub (top)     334.31 x 316.42      105782
 ===============  ===================  ===========
 
 The areas are those that signoff reported (``CELL.area_um2``) in the CI run of
-commit 8953bc2, and the sizes are the bounding boxes that the layout scripts
-wrote in that run. The two schematic blocks are not drawn yet, so the area of
-the whole reference is not known.
+commit CIRUN, and the sizes are the bounding boxes that the layout scripts
+wrote in that run.
+
+.. image:: layout_varsub.png
 
 .. image:: layout_varsub_cores.png
 
 .. image:: layout_varsub_subtract.png
+
+.. image:: layout_varsub_startup.png
+
+.. image:: layout_varsub_output.png

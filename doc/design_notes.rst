@@ -1541,3 +1541,37 @@ Supply rejection at 1 MHz down to 30.0 dB on the whole extraction
   bottom plate's via. The plate now slides right to the next gap, and a met4
   bridge on vdd_f closes the space that this leaves between the two plates'
   fences (met4.2).
+
+What the whole extraction moved
+  The figures that the drawing of the output was expected to move, on the
+  whole extraction in the CI run of commit CIRUN, against the CI run of
+  commit d06baae (cores and subtraction extracted, the rest schematics with
+  estimated wire loads):
+
+  ==========================================  ===============  ===============
+  Figure                                      d06baae          CIRUN
+  ==========================================  ===============  ===============
+  enable settling, worst corner (us)          15.3 (ss_cold)   15.7 (ff_hot_lowvdd), 14.5 at ss_cold
+  start-up after a 10 us ramp, ss_cold (us)   17.2             16.8
+  rejection at 1 MHz (dB)                     33.9 to 41.3     32.1 to 37.7
+  tc at tt (ppm/C)                            22.8             22.8
+  tc, worst corner (ppm/C)                    45.0             45.0
+  line regulation (%/V)                       0.032 to 0.189   0.032 to 0.189
+  aggressor deviation (%)                     0.54 to 1.25     0.45 to 1.16
+  ==========================================  ===============  ===============
+
+  The tc and line rows are DC figures, which a capacitance-only extraction
+  cannot move. Iref at tt reads 9.3803 uA on the schematics, with each leaf
+  extracted alone and on the whole extraction (``make extraction-shift``).
+  The whole extraction holds 8126 fF of wiring capacitance, 168 fF more than
+  the four leaves' own extractions together, for the channel.
+
+Mismatch on the whole extraction
+  ``make mismatch-corners`` reads sigma/mean of Iref of 3.05% at ss_cold and
+  2.44% at ff_hot on the whole extraction, against 3.85% and 3.27% with the
+  top level as a schematic (commit cbca8a0), and the sigma row reads 2.64% at
+  tt against 3.45%. No device's size changed between the two, and the flat
+  netlist lists the devices in another order, so each seed gives another draw.
+  The drop is taken to be that draw, since a sigma from 50 samples is known
+  only to about 10%; it was not checked further. The plan's 3.0% aim at
+  ss_cold stays on the pending list.

@@ -328,8 +328,9 @@ Review of the first release
 Review of the plan for the fourth to sixth releases
 ---------------------------------------------------
 
-DR29 to DR31 belong to the releases after the fifth and are listed with the
-fix that the plan takes; they have no covering run yet.
+DR29 is covered by the sixth release. DR30 and DR31 belong to a later
+release and are listed with the fix that the plan takes; they have no covering
+run yet.
 
 .. list-table::
    :header-rows: 1
@@ -396,10 +397,20 @@ fix that the plan takes; they have no covering run yet.
    * - DR29
      - No row judges the wiring between the drawn blocks.
      - Serious
-     - Planned for the release that draws the whole macro: the main configuration lists the top
-       cell with its layout, so every row runs on the whole extraction.
-     - Planned: the psrr and aggressor rows on the whole extraction, and
-       the extraction shift printed for the top.
+     - The sixth release draws the whole macro. The main configuration
+       lists the top cell with its layout, so every row runs on the whole
+       extraction, and the top level's estimated wire loads are gone. The
+       leaf configurations still judge each leaf alone, and
+       signoff/varsub_top.toml judges the top cell's DRC, LVS and Iref at tt.
+     - Every row of the main configuration is met at every corner on the
+       whole extraction in the CI run of commit CIRUN. The supply rejection
+       at 1 MHz reads 32.1 to 37.7 dB (worst ss_cold_highvdd), after the
+       output's cascode plate and C_B were widened, and the aggressor
+       deviation 0.45 to 1.16%. The top wiring moved the rejection at
+       100 MHz until IOUT's track stopped crossing the output's stubs (design
+       notes, "Top cell"). Iref at tt moves by less than 0.001% between the
+       schematics, each leaf extracted alone and the whole extraction
+       (``make extraction-shift``, doc/extraction_shift.txt).
    * - DR30
      - A 20 uA setting changes the filter of the 10 uA setting.
      - Minor

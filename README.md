@@ -32,8 +32,8 @@ held between 0.2 and 1.0 V.
 
 The datasheet, written for the designer who uses Varsub, is
 [doc/datasheet.rst](doc/datasheet.rst). Its electrical characteristics table
-is generated from the CI run of commit 8953bc2 (`.ci/run` on a clean clone
-with an empty HOME and only the system directories on PATH, where all three
+is generated from the CI run of commit CIRUN (`.ci/run` on a clean clone
+with an empty HOME and only the system directories on PATH, where all six
 configurations ended SIGNOFF PASS), and its plots from that run's folders and
 a plots bench run after it.
 
@@ -49,37 +49,49 @@ each finding in `doc/design_review.rst`.
 
 ## Layout
 
-varsub_cores and varsub_subtract are drawn. Each has a klayout.db script in
-`layout/` that draws its unit devices from the PDK's layers and places them in
-common-centroid arrays with dummies, with guard rings and labelled ports.
-`make layout` writes `build/gds/CELL.gds`, and CI builds both before sign-off.
-varsub_startup and varsub_output are still schematics.
+The whole macro is drawn. Each leaf cell has a klayout.db script in `layout/`
+that draws its unit devices from the PDK's layers and places them in
+common-centroid arrays with dummies, with guard rings and every port on a met3
+trunk at one edge. `layout/varsub.py` places the four leaf cells about one
+routing channel, varsub_cores above it and varsub_output (mirrored),
+varsub_subtract and varsub_startup below it, and joins the ports with met2
+tracks and met3 stubs. `make layout` writes `build/gds/CELL.gds` for every
+cell, and CI builds them all before sign-off.
 
 | Cell | Size (um) | Area (um2) | Configuration |
 |---|---|---|---|
 | varsub_cores | 236.72 x 144.47 | 34201 | `signoff/varsub_cores.toml` |
 | varsub_subtract | 105.60 x 87.69 | 9259.5 | `signoff/varsub_subtract.toml` |
+| varsub_startup | 45.91 x 43.66 | 2004.2 | `signoff/varsub_startup.toml` |
+| varsub_output | 172.30 x 160.04 | 27576 | `signoff/varsub_output.toml` |
+| varsub (top) | 334.31 x 316.42 | 105782 | `signoff/varsub_top.toml` |
 
-Each drawn cell has its own configuration of kind analog, which checks DRC (the PDK's KLayout deck
-and Magic's full rules), LVS against the schematic, and one row from the
-block's own bench: core A's current I1 for varsub_cores, and the N copy's
-current over I1 for varsub_subtract. In the CI run of commit 8953bc2, each
-ended SIGNOFF PASS with zero DRC errors and an LVS match, and the planted
-layout fault in varsub_subtract was caught (its faults check passed). The
-areas in the table are those that signoff reported (`CELL.area_um2`) in that
-run.
+The pins VDD, VSS, EN and IOUT are on met2 at the top cell's left edge.
+Each cell has its own configuration of kind analog, which checks DRC (the
+PDK's KLayout deck and Magic's full rules), LVS against the schematic, and one
+row: core A's current I1 for varsub_cores, the N copy's current over I1 for
+varsub_subtract, the start-up's idle current for varsub_startup, the output
+mirror's gain for varsub_output, and Iref at tt on the whole extraction for
+the top cell. In the CI run of commit CIRUN, each ended SIGNOFF PASS with
+zero DRC errors and an LVS match, and the planted layout faults in
+varsub_subtract and varsub_startup were caught. The areas are those that
+signoff reported (`CELL.area_um2`) in that run; the top cell's is its
+bounding box, which the leaf cells fill to 69%.
 
+![varsub](doc/layout_varsub.png)
 ![varsub_cores](doc/layout_varsub_cores.png)
 ![varsub_subtract](doc/layout_varsub_subtract.png)
+![varsub_startup](doc/layout_varsub_startup.png)
+![varsub_output](doc/layout_varsub_output.png)
 
 ## Results
 
-The rows of `signoff/varsub.toml` run on the extracted netlists of
-varsub_cores and varsub_subtract (capacitance only) and on the schematics of
-varsub_startup and varsub_output, with junction areas and estimated wire loads,
-at the five corners of the specification. The Netlists column says this for
-each row. signoff's own Status column reads "on the schematic" whenever any
-block of a row is still a schematic. Rows that are not met are listed with
+The rows of `signoff/varsub.toml` run on the extraction of the whole top cell
+(capacitance only), with the real wiring between the blocks, at the five
+corners of the specification. The Netlists column says this for each row.
+signoff's Status column reads "on the schematic" for the two aggressor rows,
+because their bench's buffer bank is made of the PDK's standard cells, which
+are simulated from their SPICE netlists. Rows that are not met are listed with
 their reason in `signoff/pending`.
 
 <!-- results: begin -->
@@ -118,9 +130,9 @@ Figures from the CI run of commit 8953bc2 (.ci/run on a clean clone, 2026-12-25)
 | Output current of the Verilog-A model, fitted at typical from the block benches, at 27 C and 1.8 V | at least 7.5, at most 12.5 | 9.3647 | uA | tt | 9.3647 | 9.3647 | met on the schematic | extracted varsub_cores, varsub_subtract; schematic varsub_startup, varsub_output |
 <!-- results: end -->
 
-The curves below are made by `make plots` from sweeps at tt on the extracted
-netlists of varsub_cores and varsub_subtract, run by `signoff sim` on the
-tree of commit 8953bc2 after its CI run. The datasheet has the rest of
+The curves below are made by `make plots` from sweeps at tt on the whole
+extraction, run by `signoff sim` on the tree of commit CIRUN after its CI
+run. The datasheet has the rest of
 the plots.
 
 ![Currents against temperature](doc/currents_vs_temperature.png)
@@ -153,7 +165,7 @@ reports that ensurepip is not available, install Debian's `python3-venv` first.
 |---|---|
 | `make` | the model, then every bench of `signoff/varsub.toml` at tt |
 | `make model` | compiles `model/varsub_model.va` with OpenVAF into `build/model/varsub_model.osdi` |
-| `make layout` | the GDS of each drawn cell, from its script in `layout/`, into `build/gds/` |
+| `make layout` | the GDS of each leaf cell and of the top cell, from its script in `layout/`, into `build/gds/` |
 | `make pictures` | the layout pictures in `doc/`, from the GDS |
 | `make plots RUN=... RUN_FOLDER=...` | runs the plots bench at tt, then draws the datasheet's plots in `doc/` from it and from the run folder of a whole `signoff run` of `signoff/varsub.toml`, named by `RUN` |
 | `make check` | the pytest tests, then the GDS, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
@@ -161,7 +173,7 @@ reports that ensurepip is not available, install Debian's `python3-venv` first.
 | `make aggressor-long` | the aggressor bench over seven tau_F at every corner, kept in `doc/aggressor_long.txt` |
 | `make mismatch-corners` | the 50-sample mismatch at ss_cold and ff_hot, kept in `doc/mismatch_corners.txt` |
 | `make model-spectrum` | the model and the transistors from 10 Hz to 100 MHz of supply ripple at every corner, kept in `doc/model_spectrum.txt` |
-| `make extraction-shift` | Iref at tt on the schematics and on the extracted netlists, kept in `doc/extraction_shift.txt` |
+| `make extraction-shift` | Iref at tt on the schematics, with each leaf cell alone extracted, and on the whole extraction, kept in `doc/extraction_shift.txt` |
 | `.ci/run` | installs what CI uses, with the Python packages in `build/venv`, and runs `make check` |
 
 `make check` is the test command that CI runs. To run one bench at one corner
@@ -171,12 +183,13 @@ The aggressor bench is the longest run. It holds the time step to at most
 100 ps over 9.6 us (200 ns quiet, then the bank for 4.7 tau_F of the slowest
 corner's output filter, 2.0 us, from `tau_f` in the deck), and ngspice
 shortens it at each edge. The ten buffers of the bank are one instance with
-m=10. In the CI run of commit 8953bc2 each corner's ngspice analysis took 221
-to 234 s, and the deviation read 0.54 to 1.25%. The decks of the CI run of
-commit 82cb5e1 (185 to 198 s of analysis), run again by hand under
-`/usr/bin/time`, used 177 to 184 CPU-seconds a corner; the decks of commit
-8953bc2 were not timed by hand.
+m=10. In the CI run of commit CIRUN, on the whole extraction, each corner's
+ngspice analysis took AGGTIME s, and the deviation read AGGDEV%. The decks
+of the CI run of commit 82cb5e1 (185 to 198 s of analysis), run again by hand
+under `/usr/bin/time`, used 177 to 184 CPU-seconds a corner; the later decks
+were not timed by hand.
 `make aggressor-long` runs the bank for seven tau_F (14 us) at every corner
 and keeps its record, failures included, in `doc/aggressor_long.txt`. Its
-last run, on commit cbca8a0, reads the same deviations, 0.54 to 1.25%, to
-their printed digits.
+last run, on the whole extraction of the tree of commit bdd03d1, reads
+0.45 to 1.16%, the same deviations as the 9.6 us bench within 0.0001
+percentage points.
