@@ -184,10 +184,10 @@ The aggressor bench is the longest run. It holds the time step to at most
 corner's output filter, 2.0 us, from `tau_f` in the deck), and ngspice
 shortens it at each edge. The ten buffers of the bank are one instance with
 m=10. In the CI run of commit CIRUN, on the whole extraction, each corner's
-ngspice analysis took AGGTIME s, and the deviation read AGGDEV%. The decks
-of the CI run of commit 82cb5e1 (185 to 198 s of analysis), run again by hand
-under `/usr/bin/time`, used 177 to 184 CPU-seconds a corner; the later decks
-were not timed by hand.
+ngspice analysis took AGGTIME s, and the deviation read AGGDEV%. The same
+decks from a `signoff run` on the tree of commit bdd03d1, run again by hand
+under `/usr/bin/time` with the five corners side by side, used 266 to 278
+CPU-seconds a corner (user and system) and read the same deviations.
 `make aggressor-long` runs the bank for seven tau_F (14 us) at every corner
 and keeps its record, failures included, in `doc/aggressor_long.txt`. Its
 last run, on the whole extraction of the tree of commit bdd03d1, reads
