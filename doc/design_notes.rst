@@ -1544,12 +1544,12 @@ Supply rejection at 1 MHz down to 30.0 dB on the whole extraction
 
 What the whole extraction moved
   The figures that the drawing of the output was expected to move, on the
-  whole extraction in the CI run of commit CIRUN, against the CI run of
+  whole extraction in the CI run of commit e162c5c, against the CI run of
   commit d06baae (cores and subtraction extracted, the rest schematics with
   estimated wire loads):
 
   ==========================================  ===============  ===============
-  Figure                                      d06baae          CIRUN
+  Figure                                      d06baae          e162c5c
   ==========================================  ===============  ===============
   enable settling, worst corner (us)          15.3 (ss_cold)   15.7 (ff_hot_lowvdd), 14.5 at ss_cold
   start-up after a 10 us ramp, ss_cold (us)   17.2             16.8

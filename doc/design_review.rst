@@ -403,7 +403,7 @@ run yet.
        leaf configurations still judge each leaf alone, and
        signoff/varsub_top.toml judges the top cell's DRC, LVS and Iref at tt.
      - Every row of the main configuration is met at every corner on the
-       whole extraction in the CI run of commit CIRUN. The supply rejection
+       whole extraction in the CI run of commit e162c5c. The supply rejection
        at 1 MHz reads 32.1 to 37.7 dB (worst ss_cold_highvdd), after the
        output's cascode plate and C_B were widened, and the aggressor
        deviation 0.45 to 1.16%. The top wiring moved the rejection at

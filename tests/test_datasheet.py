@@ -432,8 +432,9 @@ def test_source_names_the_whole_extraction_of_a_drawn_top(tmp_path):
     (tmp_path / "ip" / "top.spice").write_text(".subckt top VDD VSS\nxcore VDD VSS core\nxoutput VDD VSS output\n.ends top\n")
     config_text = CONFIG.replace('cells = ["core", "output"]\n', 'cells = ["core", "output", "top"]\n'
                                  'schematic = "ip/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n')
-    status, sheet = write(tmp_path, values=VALUES.replace(",schematic\n", ",layout\n"), config_text=config_text)
+    status, sheet = write(tmp_path, values=VALUES.replace(",schematic\n", ",configured\n"), config_text=config_text)
     assert status == 0
     rows = {row[0]: row for row in rows_of(sheet.read_text())}
     assert rows["Output current"][6] == "extraction of the whole top"
+    assert rows["Model against the transistors"][6] == "model against extraction of the whole top"
     print("rows on the whole extraction: Source", rows["Output current"][6])

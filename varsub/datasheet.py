@@ -188,12 +188,13 @@ def read_rejection(folder):
 # Table
 
 def source_of(spec, netlists, drawn):
-    """What a row simulated. signoff labels a row schematic when any of its cells is one, so
-    a row of a configuration that draws some cells ran on their extracted netlists."""
+    """What a row simulated. signoff labels a row schematic when any of its cells is one, and
+    configured where a drawn top cell is listed with its leaf cells, so a row of a configuration
+    that draws some cells ran on their extracted netlists."""
     def kind(netlist):
-        if netlist == "layout" and not drawn:
+        if netlist in ("layout", "configured") and not drawn:
             raise DatasheetError(f"row {spec['name']} ran on a layout, but its configuration draws no cell")
-        if netlist == "layout" or (netlist == "schematic" and drawn):
+        if netlist in ("layout", "configured") or (netlist == "schematic" and drawn):
             return f"extraction of {', '.join(drawn)}"
         return netlist
     netlist = " and ".join(sorted({kind(netlist) for netlist in netlists}))
