@@ -1575,3 +1575,12 @@ Mismatch on the whole extraction
   The drop is taken to be that draw, since a sigma from 50 samples is known
   only to about 10%; it was not checked further. The plan's 3.0% aim at
   ss_cold stays on the pending list.
+
+DC start-up sweeps on the whole extraction
+  In the CI run of commit 1c950eb the startup_dc sweeps fell back on
+  ngspice's transient operating point at 6 points at tt, 1 at ss_cold and 2
+  at ss_cold_highvdd (3 at tt and 1 at ss_cold_highvdd on commit d06baae).
+  Each fallback ramps from zero, so it can land on the zero state, and the
+  bench's ramp from the zero state is what judges the start-up: it ends within
+  1.4e-7 % of the up sweep at every corner, and both sweeps end within
+  6.6e-8 % of each other.

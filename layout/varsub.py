@@ -23,8 +23,10 @@ ABOVE = "xcores"
 BELOW = ["xoutput", "xsubtract", "xstartup"]
 CENTRED = "xsubtract"
 
-# The output block is mirrored, so that iout is its leftmost port and IOUT runs to the left edge over no other stub
+# The output block is mirrored, so that iout is its leftmost port and IOUT runs to the left edge over no other stub.
+# Crossing the output's own stubs gave IOUT 2 fF to EN and VDD, which set the rejection at 100 MHz.
 MIRRORED = {"xoutput"}
+QUIET = ["IOUT"]
 
 CELL_GAP = 5000
 EDGE_CLEARANCE = 1500
@@ -195,6 +197,16 @@ def build():
         for lower in (stub for stub in stubs if not stub.above):
             if upper.net != lower.net and abs(upper.x - lower.x) < STUB_PITCH and track_y[upper.net] <= track_y[lower.net]:
                 raise SystemExit(f"the {upper.net} stub at {upper.x / 1000:g} um crosses the {lower.net} stub")
+
+    # Check that no stub of another net crosses a quiet track, which would couple into it
+    for net in QUIET:
+        reach = (min(stub.x for stub in stubs if stub.net == net), max(stub.x for stub in stubs if stub.net == net))
+        if net in PORTS:
+            reach = (min(box.left for box in placed.values()), reach[1])
+        for stub in stubs:
+            low, high = sorted((stub.y, track_y[stub.net]))
+            if stub.net != net and reach[0] - STUB_PITCH < stub.x < reach[1] + STUB_PITCH and low <= track_y[net] <= high:
+                raise SystemExit(f"the {stub.net} stub at {stub.x / 1000:g} um crosses the quiet {net} track")
 
     # Draw each stub on met3 from its port to its track, with its via
     for stub in stubs:
