@@ -57,6 +57,16 @@ IOUT   output     Iref, sourced into a load between 0.2 and 1.0 V
 
 EN is a CMOS gate input with no pull resistor. Drive it to a rail.
 
+The start-up figures hold with EN at VDD through the supply ramp. If EN is
+held low during power-up and raised after the ramp, the output settles later
+and misses the start-up row's 20 us at ss_cold.
+
+The enable figures are measured after EN has been low for 20 us with the
+reference running, and the supply current with EN low is read in the last 5 us
+of those 20 us. After a power-up with EN low, or a longer time with EN low, the
+output settles later once EN rises and misses the enable row's 20 us at
+ss_cold.
+
 Operating conditions
 --------------------
 
@@ -93,10 +103,12 @@ temperature range. Typ is the tt value, once for each load voltage where the
 row has two. The Source column says what was simulated. Every row ran on
 the extraction of the whole macro (capacitance only), with the real wiring
 between the blocks, except the leaf blocks' own rows, which ran on each
-block's extraction alone. Model means the Verilog-A model. The Status column
-is the sign-off tool's own verdict for the row. It reads "on the schematic"
-for the two aggressor rows, because their bench's buffer bank is made of the
-PDK's standard cells, which are simulated from their SPICE netlists.
+block's extraction alone. Every row except the sigma row, which draws the
+PDK's device mismatch, is for nominal devices, without mismatch. Model means
+the Verilog-A model. The Status column is the sign-off tool's own verdict for
+the row. It reads "on the schematic" for the two aggressor rows, because
+their bench's buffer bank is made of the PDK's standard cells, which are
+simulated from their SPICE netlists.
 
 .. characteristics: begin
 
@@ -434,8 +446,11 @@ than about 19 dB above 10 MHz, filter VDD ahead of Varsub.
 
 You can read the rejection at each decade and the TC at every corner below.
 The TC column is the box figure over -40 to 85 C at each corner's process
-and supply. The curvature of the two cores is matched, so the TC is at most
-25 ppm/C at tt and at most 50 ppm/C at every corner (project rows).
+and supply. The curvature of the two cores is matched, so with nominal
+devices the TC is at most 25 ppm/C at tt and at most 50 ppm/C at every
+corner (project rows). The flat TC is the small difference of two much larger
+slopes, so under device mismatch most parts exceed 25 ppm/C at tt and many
+exceed 50 ppm/C.
 
 .. corners: begin
 

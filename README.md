@@ -30,6 +30,14 @@ held between 0.2 and 1.0 V.
 | EN | input | high enables; low clamps every bias, holds the start-up off and turns the output off |
 | IOUT | output | Iref, sourced into a load between 0.2 and 1.0 V |
 
+The start-up figures hold with EN at VDD through the supply ramp. If EN is
+held low during power-up and raised after the ramp, the output settles later
+and misses the start-up row's 20 us at ss_cold. The enable figures are
+measured after EN has been low for 20 us with the reference running, and the
+supply current with EN low is read in the last 5 us of those 20 us. After a
+power-up with EN low, or a longer time with EN low, the output settles later
+once EN rises and misses the enable row's 20 us at ss_cold.
+
 The datasheet, written for the designer who uses Varsub, is
 [doc/datasheet.rst](doc/datasheet.rst). Its electrical characteristics table
 is generated from the CI run of commit e162c5c (`.ci/run` on a clean clone
@@ -91,7 +99,8 @@ The rows of `signoff/varsub.toml` run on the extraction of the whole top cell
 corners of the specification. The Netlists column says this for each row.
 signoff's Status column reads "on the schematic" for the two aggressor rows,
 because their bench's buffer bank is made of the PDK's standard cells, which
-are simulated from their SPICE netlists. Rows that are not met are listed with
+are simulated from their SPICE netlists. Every row except the sigma row is
+for nominal devices, without mismatch. Rows that are not met are listed with
 their reason in `signoff/pending`.
 
 <!-- results: begin -->
