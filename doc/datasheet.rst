@@ -63,8 +63,8 @@ and misses the start-up row's 20 us at ss_cold.
 
 The enable figures are measured after EN has been low for 20 us with the
 reference running, and the supply current with EN low is read in the last 5 us
-of those 20 us. After a power-up with EN low, or a longer time with EN low, the
-output settles later once EN rises and misses the enable row's 20 us at
+of those 20 us. After a longer time with EN low the output settles later once
+EN rises, and after a power-up with EN low it misses the enable row's 20 us at
 ss_cold.
 
 Operating conditions

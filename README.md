@@ -35,8 +35,8 @@ held low during power-up and raised after the ramp, the output settles later
 and misses the start-up row's 20 us at ss_cold. The enable figures are
 measured after EN has been low for 20 us with the reference running, and the
 supply current with EN low is read in the last 5 us of those 20 us. After a
-power-up with EN low, or a longer time with EN low, the output settles later
-once EN rises and misses the enable row's 20 us at ss_cold.
+longer time with EN low the output settles later once EN rises, and after a
+power-up with EN low it misses the enable row's 20 us at ss_cold.
 
 The datasheet, written for the designer who uses Varsub, is
 [doc/datasheet.rst](doc/datasheet.rst). Its electrical characteristics table
